@@ -1,0 +1,49 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RTL := rtl/perlow_seq.sv
+VVP := build/rtl/perlow_seq.vvp
+BURST_DIR := build/signoff/perlow.sim.top/spec/top/tt
+
+.PHONY: all main check deps rtl signoff test figures pending clean
+
+all: main
+
+# SET-UP
+deps:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy matplotlib pytest
+
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $(RTL)
+
+# MAIN JOB
+# The whole circuit with its sequencer at the typical corner, and the burst plot
+main: deps rtl
+	$(SIGNOFF) sim signoff/perlow.toml top --corner tt
+	@mkdir -p build/plots
+	$(PYTHON) scripts/plot_burst.py $(BURST_DIR)/burst.txt build/plots/burst.png
+	@echo "plot: build/plots/burst.png"
+
+# CI CHECK
+check: deps rtl pending test signoff
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps rtl
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+figures: main
+	cp build/plots/burst.png docs/burst.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,56 @@
+Perlow loop gain, broken at the feedback tap
+.include circuits/perlow_core.spice
+.include benches/fixture.inc
+.param iload=10u
+* benches/settled.py runs this deck first with the enables rising from 0, to settle it
+.param enable_start={vlogic}
+
+* SUPPLY AND LOGIC
+vsource src 0 {vdd}
+xsupply src vin 0 bench_supply
+vlogic vlogic 0 {vlogic}
+vhigh high 0 {vlogic}
+venable enable 0 PWL(0 {enable_start} 10u {enable_start} 10.02u {vlogic})
+xdref enable ref_en vlogic 0 bench_drive
+xdpass enable pass_en vlogic 0 bench_drive
+xdt3 high trim3 vlogic 0 bench_drive
+xdt2 0 trim2 vlogic 0 bench_drive
+xdt1 0 trim1 vlogic 0 bench_drive
+xdt0 0 trim0 vlogic 0 bench_drive
+
+* MACRO, BROKEN AT FB
+* The macro's own netlist, with a source between the divider's tap and fb. fb drives only
+* gates, so a voltage injection there breaks the loop without loading it.
+xlsref ref_en ref_en_hv ref_en_hvb vlogic vin 0 perlow_ls_up
+xlspass pass_en pass_en_hv pass_en_hvb vlogic vin 0 perlow_ls_up
+xlst3 trim3 t3 t3b vlogic vin 0 perlow_ls_up
+xlst2 trim2 t2 t2b vlogic vin 0 perlow_ls_up
+xlst1 trim1 t1 t1b vlogic vin 0 perlow_ls_up
+xlst0 trim0 t0 t0b vlogic vin 0 perlow_ls_up
+xcore vin 0 ref_en_hv ref_en_hvb fb gate vout vref pbias nbias perlow_core
+xpass vin 0 gate vout fb vref pass_en_hv ref_en_hv nbias pbias bias_ok perlow_pass
+xdiv vout tap 0 t3 t3b t2 t2b t1 t1b t0 t0b perlow_divider
+xpg fb vref nbias pbias pass_en_hv bias_ok pgood_hv vin 0 perlow_pgood
+xlspg pgood_hv pgood vlogic 0 perlow_ls_dn
+xc1 fb 0 cparasitic c=10f
+xc2 vref 0 cparasitic c=10f
+xc3 gate 0 cparasitic c=10f
+vbreak tap fb dc 0 ac 1
+
+* LOAD
+isetting 0 iset {iload}
+xload vout 0 iset bench_load
+
+.control
+op
+ac dec 40 1 10meg
+let loopgain = -v(tap)/v(fb)
+let magnitude = db(loopgain)
+let phase = 180/pi*cph(loopgain)
+meas ac ugf_hz when magnitude=0
+meas ac phase_ugf find phase when magnitude=0
+meas ac gain_db find magnitude at=1
+let pm_deg = 180 + phase_ugf
+print pm_deg
+.endc
+.end

@@ -1,0 +1,127 @@
+Perlow mode changes, rail events and input bursts
+.include circuits/perlow_core.spice
+.include circuits/perlow.spice
+.include benches/fixture.inc
+.param source0=0 source1={vdd} source2={vdd} tsource1=10u rise1=1u tsource2=1 rise2=1u
+.param logic0={vlogic} tlogic=1
+.param ref1=0 ref2=1 ref3=1 pass1=0 pass2=1 pass3=1
+.param iload=10u
+.csparam vlogic_level={vlogic}
+.csparam vdd_level={vdd}
+
+* SUPPLY AND LOGIC
+* The source moves twice (source0 to source1 to source2); vlogic starts at logic0 and comes up
+* at tlogic; ref_en and pass_en each rise, fall and rise again at their three times.
+vsource src 0 PWL(0 {source0} {tsource1} {source0} {tsource1+rise1} {source1} {tsource2} {source1} {tsource2+rise2} {source2})
+xsupply src vin 0 bench_supply
+vlogic vlogic 0 PWL(0 {logic0} {tlogic} {logic0} {tlogic+10u} {vlogic})
+vref_en ref_drive 0 PWL(0 0 {ref1} 0 {ref1+20n} {vlogic} {ref2} {vlogic} {ref2+20n} 0 {ref3} 0 {ref3+20n} {vlogic})
+vpass_en pass_drive 0 PWL(0 0 {pass1} 0 {pass1+20n} {vlogic} {pass2} {vlogic} {pass2+20n} 0 {pass3} 0 {pass3+20n} {vlogic})
+vhigh high 0 {vlogic}
+xdref ref_drive ref_en vlogic 0 bench_drive
+xdpass pass_drive pass_en vlogic 0 bench_drive
+xdt3 high trim3 vlogic 0 bench_drive
+xdt2 0 trim2 vlogic 0 bench_drive
+xdt1 0 trim1 vlogic 0 bench_drive
+xdt0 0 trim0 vlogic 0 bench_drive
+xpgload pgood pgood_buffered vlogic 0 bench_drive
+
+* MACRO AND LOAD
+xdut vin vout 0 vlogic ref_en pass_en trim3 trim2 trim1 trim0 pgood perlow
+isetting 0 iset {iload}
+xload vout 0 iset bench_load
+
+.control
+let peaks = vector(7)
+let lows = vector(7)
+
+* rail ramp of 1 us, enable high
+tran 1u 1.5m 0 0.5u
+meas tran peak max v(vout)
+meas tran low min v(vout)
+let peaks[0] = peak
+let lows[0] = low
+
+* rail ramp of 10 ms, enable high
+alterparam rise1=10m
+reset
+tran 2u 11m 0 0.5u
+meas tran peak max v(vout)
+meas tran low min v(vout)
+let peaks[1] = peak
+let lows[1] = low
+
+* vlogic absent while the rail rises, then present
+alterparam rise1=1u
+alterparam logic0=0
+alterparam tlogic=1m
+reset
+tran 1u 2m 0 0.5u
+meas tran peak max v(vout)
+meas tran low min v(vout)
+let peaks[2] = peak
+let lows[2] = low
+
+* rail lost mid-burst with enable high, then back
+alterparam logic0=$&vlogic_level
+alterparam tlogic=1
+alterparam source2=0
+alterparam tsource2=1m
+alterparam ref2=2m
+alterparam pass2=2m
+reset
+tran 1u 3m 0 0.5u
+meas tran peak max v(vout)
+meas tran low min v(vout)
+let peaks[3] = peak
+let lows[3] = low
+
+* enable dropped during wake-up and raised again
+alterparam source2=$&vdd_level
+alterparam tsource2=1
+alterparam ref1=100u
+alterparam ref2=250u
+alterparam ref3=300u
+alterparam pass1=222u
+alterparam pass2=250u
+alterparam pass3=422u
+reset
+tran 1u 1.5m 0 0.5u
+meas tran peak max v(vout)
+meas tran low min v(vout)
+let peaks[4] = peak
+let lows[4] = low
+
+* input burst from 1.6 V to 3.0 V while regulating at 1 uA
+alterparam ref1=0
+alterparam ref2=1
+alterparam pass1=0
+alterparam pass2=1
+alterparam source1=1.6
+alterparam source2=3.0
+alterparam tsource2=1m
+alterparam iload=1u
+reset
+tran 1u 2m 0 0.5u
+meas tran peak max v(vout) from=0.9m to=2m
+meas tran low min v(vout) from=0.9m to=2m
+let peaks[5] = peak
+let lows[5] = low
+
+* the same burst from a rail sagged to 1.15 V
+alterparam source1=1.15
+reset
+tran 1u 2m 0 0.5u
+meas tran peak max v(vout) from=0.9m to=2m
+meas tran low min v(vout) from=0.9m to=2m
+let peaks[6] = peak
+let lows[6] = low
+
+print peaks lows
+let vout_peak_v = vecmax(peaks[0,4])
+let vout_min_v = vecmin(lows)
+let vout_line_peak_v = vecmax(peaks[5,6])
+let vout_line_min_v = vecmin(lows[5,6])
+print vout_peak_v vout_min_v vout_line_peak_v vout_line_min_v
+.endc
+.end

@@ -1,0 +1,117 @@
+import numpy as np
+
+from perlow_command import (ROOT, deck_head, environment, main, printed_values, report, run_ngspice,
+                            search_control, trim_bench)
+from measure import MeasureError, average, crossing, crossings, peak, read_wrdata, settle_time
+
+# BURST TIMING
+# rail up, enable, wake, 10 uA, a step to 20 uA and back, the rail lost and back with enable
+# high, enable low, a second wake-up, enable low, rail down
+RAIL_UP = 20e-6
+ENABLE = 300e-6
+STEP_UP = 1.2e-3
+STEP_DOWN = 1.5e-3
+RAIL_LOST = 1.8e-3
+RAIL_BACK = 2.1e-3
+ENABLE_LOW = 2.9e-3
+ENABLE_AGAIN = 3.1e-3
+ENABLE_END = 4.0e-3
+RAIL_DOWN = 4.1e-3
+STOP = 4.4e-3
+SIGNALS = ["vin", "vout", "en", "ref_en", "pass_en", "ready", "pgood", "iout"]
+
+
+def cosim_block():
+    text = (ROOT / "benches" / "seq_cosim.inc").read_text()
+    vvp = ROOT / "build" / "rtl" / "perlow_seq.vvp"
+    if not vvp.exists():
+        raise MeasureError(f"{vvp} is missing: run make rtl first")
+    return text.replace("$ROOT", str(ROOT))
+
+
+def trim_deck(env):
+    return trim_bench(env, check=False) + ".control\n" + search_control() + ".endc\n.end\n"
+
+
+def burst_deck(env, code):
+    bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+    level = "{vlogic}"
+    trims = "\n".join(f"vbit{bit} bit{bit} 0 {level if value else 0}\n"
+                      f"xdt{bit} bit{bit} trim{bit} vlogic 0 bench_drive"
+                      for bit, value in zip((3, 2, 1, 0), bits))
+    period = 1 / 32768
+    rail = (f"PWL(0 0 {RAIL_UP} 0 {RAIL_UP + 10e-6} {{vdd}} {RAIL_LOST} {{vdd}} {RAIL_LOST + 1e-6} 0 "
+            f"{RAIL_BACK} 0 {RAIL_BACK + 10e-6} {{vdd}} {RAIL_DOWN} {{vdd}} {RAIL_DOWN + 1e-6} 0)")
+    enable = (f"PWL(0 0 {ENABLE} 0 {ENABLE + 20e-9} {level} {ENABLE_LOW} {level} {ENABLE_LOW + 20e-9} 0 "
+              f"{ENABLE_AGAIN} 0 {ENABLE_AGAIN + 20e-9} {level} {ENABLE_END} {level} {ENABLE_END + 20e-9} 0)")
+    load = (f"PWL(0 10u {STEP_UP} 10u {STEP_UP + 10e-6} 20u {STEP_DOWN} 20u {STEP_DOWN + 10e-6} 10u)")
+    return deck_head(env, "Perlow whole circuit with its sequencer through one burst") + f"""
+{cosim_block()}
+
+* SUPPLY, CLOCK AND LOGIC
+vsource src 0 {rail}
+xsupply src vin 0 bench_supply
+vlogic vlogic 0 {level}
+vclock clock_source 0 PULSE(0 {level} {period / 2} 100n 100n {period / 2 - 100e-9} {period})
+xdclock clock_source clk vlogic 0 bench_drive
+vreset reset_source 0 PWL(0 0 5u 0 5.1u {level})
+xdreset reset_source rst_n vlogic 0 bench_drive
+venable enable_source 0 {enable}
+xdenable enable_source en vlogic 0 bench_drive
+{trims}
+
+* SEQUENCER AND MACRO
+xseq clk rst_n en pgood ref_en pass_en ready vlogic 0 perlow_seq_cosim
+xdut vin vout 0 vlogic ref_en pass_en trim3 trim2 trim1 trim0 pgood perlow
+isetting 0 iset {load}
+vload vout vout_load 0
+xload vout_load 0 iset bench_load
+xreadyload ready ready_buffered vlogic 0 bench_drive
+
+.control
+save v(vin) v(vout) v(en) v(ref_en) v(pass_en) v(ready) v(pgood) i(vload)
+tran 0.5u {STOP} uic
+let iout = i(vload)
+wrdata burst.txt v(vin) v(vout) v(en) v(ref_en) v(pass_en) v(ready) v(pgood) iout
+.endc
+.end
+"""
+
+
+def bench():
+    env = environment()
+    text = run_ngspice(trim_deck(env), "trim", env["folder"])
+    code = int(round(printed_values(text, ["chosen"])["chosen"]))
+    run_ngspice(burst_deck(env, code), "burst", env["folder"])
+    data = read_wrdata(env["folder"] / "burst.txt", SIGNALS)
+    time, vout = data["time"], data["vout"]
+    half = env["vlogic"] / 2
+
+    # wake-up and regulated output at 10 uA
+    enable_at = crossing(time, data["en"], half, "rise", after=ENABLE / 2)
+    final = average(time, vout, STEP_UP - 200e-6, STEP_UP)
+    settled = settle_time(time[time < STEP_UP], vout[time < STEP_UP], enable_at, final=final, tol=0.02)
+    wake_us = settled * 1e6
+
+    # ready may only rise over an output inside the window; its fall is debounced by design
+    rises = crossings(time, data["ready"], half, "rise")
+    if len(rises) < 3:
+        raise MeasureError(f"ready rose {len(rises)} times in the burst, not 3 (wake, rail back, second wake)")
+    ready_rise_vout = min(float(np.interp(rise, time, vout)) for rise in rises)
+    second_enable = crossing(time, data["en"], half, "rise", after=ENABLE_LOW)
+    second_ready = crossing(time, data["ready"], half, "rise", after=second_enable)
+
+    report({
+        "vout_v": final,
+        "wake_us": wake_us,
+        "vout_peak_v": peak(time, vout, time[0], time[-1], "max")[1],
+        "vout_min_v": peak(time, vout, time[0], time[-1], "min")[1],
+        "code": code,
+        "ready_rise_vout_v": ready_rise_vout,
+        "ready_rises": len(rises),
+        "second_ready_us": (second_ready - second_enable) * 1e6,
+    })
+
+
+if __name__ == "__main__":
+    main(bench)
