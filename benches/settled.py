@@ -4,10 +4,10 @@ from pathlib import Path
 
 from perlow_command import BenchError, ROOT, environment, main, run_ngspice
 
-# A small-signal deck (.ac or .noise) needs its operating point, and this macro has more than
-# one: Newton can land in the reference's zero-current state or with a latch the wrong way.
-# So the deck first runs as a transient from power-down, raising its enables as the product
-# does, and every node's settled voltage becomes a .nodeset for the deck's own analysis.
+# An .ac, .noise or .dc deck needs its operating point, and this macro has more than one:
+# Newton can land in the reference's zero-current state or with a latch the wrong way. So the
+# deck first runs as a transient from power-down, raising its enables as the product does, and
+# every node's settled voltage becomes a .nodeset for the deck's own analysis.
 WARM_UP = "tran 2u 1.5m 0 0.5u"
 NODESET_LINE = re.compile(r"^\.nodeset\b.*$", re.I | re.M)
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b", re.I | re.M | re.S)
