@@ -19,7 +19,7 @@ rtl: $(VVP)
 
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -Wall -s perlow_seq -o $@ $(RTL)
 
 # MAIN JOB
 # The whole circuit with its sequencer at the typical corner, and the burst plot

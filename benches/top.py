@@ -1,3 +1,7 @@
+import shutil
+import tempfile
+from pathlib import Path
+
 import numpy as np
 
 from perlow_command import (ROOT, deck_head, environment, main, printed_values, report, run_ngspice,
@@ -26,7 +30,14 @@ def cosim_block():
     vvp = ROOT / "build" / "rtl" / "perlow_seq.vvp"
     if not vvp.exists():
         raise MeasureError(f"{vvp} is missing: run make rtl first")
-    return text.replace("$ROOT", str(ROOT))
+    # ngspice lower-cases the netlist, quoted paths too: give it a lower-case copy if needed
+    if str(vvp) != str(vvp).lower():
+        copy = Path(tempfile.mkdtemp(prefix="perlow_seq_")) / "perlow_seq.vvp"
+        if str(copy) != str(copy).lower():
+            raise MeasureError(f"no lower-case path for the sequencer's vvp: {copy}")
+        shutil.copyfile(vvp, copy)
+        vvp = copy
+    return text.replace("$ROOT/build/rtl/perlow_seq.vvp", str(vvp))
 
 
 def trim_deck(env):

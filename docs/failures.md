@@ -3,27 +3,28 @@
 Each entry is a failure met while designing, with its cause and the fix that was kept. Runs are
 named by bench and corner (`signoff sim signoff/perlow.toml BENCH --corner tt`) unless stated.
 
-## Operating points settled in the zero-current state
+## Operating points settled in the wrong state
 The first trim search took one `.op` per code and condition. At tt, 4 of its 18 check points
 returned vout near 0 V: gmin and source stepping failed, and ngspice's fallback transient
 operating point left the reference at zero current, where nothing edge-triggered starts it.
-Fix: the trim search and the top-level trim now take every figure from transients that start
-at 0 V and raise the enables, as the product does. Benches that need an operating point (loop,
-line, noise, dropout, ota) set `.nodeset` on the bias, gate and comparator nodes.
+The loop, noise and line benches failed the same way at other corners, even with nodesets on
+the bias nodes and 1 to 10 Tohm shunts on every node (each setting passed at one corner and
+failed at another). A noise run on such a state read 4 uVrms, because the loop was not
+regulating; from a settled state the same bench reads 276 uVrms at tt. Fix: every figure now
+comes from a state the circuit reaches as it does in use. The trim search and the line and
+dropout benches are transients that start from power-down and raise the enables; the .ac,
+.noise and .dc benches (loop, noise, vref) first run as such a transient and take every
+node's settled voltage as a nodeset (benches/settled.py).
 
-## Loop bench lost its operating point after the overshoot comparator was added
-With the comparator in `perlow_pass`, the loop bench at 20 uA converged to a state with the
-pass device off and printed a loop gain of -20 dB. Cause: the comparator's output is another
-high-gain node, and Newton's gmin and source stepping both failed. Fix: a nodeset on the
-comparator output and `rshunt=1e13` in the operating-point benches (under 1 pA a node). The
-noise bench does not use rshunt, because 10 Tohm shunts add their own thermal noise (it read
-316 uVrms with them and 4.2 uVrms without).
-
-## Timestep too small during start-up
-The load-step bench stopped at 129 us with 'timestep too small' at node vin once the supply
-coupling capacitor was added to the reference. Cause: the default charge tolerance of 1e-14 C is
-ten femtofarads at a volt, coarse for nanoamp nodes. Fix: `chgtol=1e-16` with Gear integration
-for every simulation, set once in signoff/perlow.toml.
+## Timestep too small at trim-code and enable edges
+Transients stopped with 'timestep too small' at node vin, at the instants a trim code changed
+or the enable rose, in 18 of 30 trim runs and in single runs of other benches. Causes: the
+default current and charge tolerances (1 pA, 1e-14 C) are coarse for nanoamp nodes, steps of
+up to 2 us jumped across the power-good comparator's snap, and the comparator's hysteresis
+devices left their drain floating while switched out, with a pull-up that made the snap a
+nanosecond edge. Fixes: abstol 1e-15, chgtol 1e-16 and trtol 1 for every simulation (set once
+in signoff/perlow.toml), steps of at most 0.5 us, the hysteresis devices returned to the
+mirror's diode while out, and a 40 nA current-starved pull-up in the comparator's output.
 
 ## Output overshoot when a burst raises the input
 Regulating at 1.6 V and 1 uA, a source step to 3.0 V (through 1 kohm into 100 nF) drove vout to
