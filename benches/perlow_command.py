@@ -54,8 +54,8 @@ def deck_head(env, title):
 
 # TRIM SEARCH
 # Operating points of this macro are not trusted: its reference starts from an edge, and Newton
-# can settle in the zero-current state. Every figure comes from a transient that starts from
-# 0 V, raises the enables and lets the regulator settle, as it does in use.
+# can settle in the zero-current state. Every figure comes from a transient that starts in
+# power-down, raises the enables and lets the regulator settle, as it does in use.
 WAKE = 500e-6          # enables at 10 us; settled well before this
 CODE_TIME = 100e-6     # a 1.4% code step settles within 30 us
 VIN_TIME = 700e-6      # seven 100 us time constants of the storage capacitor
@@ -93,9 +93,8 @@ def trim_bench(env, check):
     params = []
     for bit in (3, 2, 1, 0):
         params += [f"b{bit}_{code}={(code >> bit) & 1}" for code in range(16)]
-    params += [f"s{index}=2.3 l{index}=10u" for index in range(len(CHECK_POINTS))]
+    params += [f"s{index}={TRIM_VIN} l{index}={TRIM_LOAD}" for index in range(len(CHECK_POINTS))]
     lines.append(".param " + " ".join(params))
-    lines.append(f".param tsearch={search[-1]:.6g}")
     lines.append(".csparam vlogic_level={vlogic}")
     lines.append("""
 * SUPPLY AND LOGIC
@@ -135,6 +134,8 @@ def search_control():
     lines.append(f"meas tran vref_search avg v(xdut.vref) from={WAKE - WINDOW:.6g} to={WAKE:.6g}")
     lines.append("let kept[0] = vref_search")
     lines.append(f"let errors = abs(outputs - {TARGET_V})")
+    # vector(n) counts 0 to n-1, so the running choice starts from code 0 explicitly
+    lines.append("let kept[1] = 0")
     lines.append(f"foreach code {' '.join(str(code) for code in range(1, 16))}")
     lines.append("  if errors[$code] < errors[kept[1]]")
     lines.append("    let kept[1] = $code")
