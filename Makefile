@@ -6,7 +6,7 @@ RTL := rtl/perlow_seq.sv
 VVP := build/rtl/perlow_seq.vvp
 BURST_DIR := build/signoff/perlow.sim.top/spec/top/tt
 
-.PHONY: all main check deps rtl signoff test figures pending clean
+.PHONY: all main check deps rtl layout signoff test figures pending clean
 
 all: main
 
@@ -20,6 +20,14 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s perlow_seq -o $@ $(RTL)
+
+# LAYOUT
+# The drawn core, from the kit's PCells; signoff/perlow_core.toml reads it
+layout: build/gds/perlow_core.gds
+
+build/gds/perlow_core.gds: layout/perlow_core.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -n sg13g2 -zz -r layout/perlow_core.py -rd out=$@
 
 # MAIN JOB
 # The whole circuit with its sequencer at the typical corner, and the burst plot
@@ -39,7 +47,7 @@ pending:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl
+signoff: deps rtl layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 figures: main
