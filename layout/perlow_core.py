@@ -214,28 +214,30 @@ misc_row = [("ptap", "gnd"), ("n", 4, 4, "gnd", "nbias", "kick"), ("n", 4, 4, "g
 diode_row = [("ntap", "vref"), ("p", 0.5, 4, "nd", "nd", "vref")]
 
 extent = pya.DBox()
-# R and R2 alternating; the rhigh degeneration beside them, both sides alternating,
-# its buses under R's
-lo = resistor_row(60.0, 12.0, "rppd", 143.75, 4, ["R", "R2"] * 9 + ["R"],
-                  {"R": ("nsource", "gnd"), "R2": ("nd", "gnd")})
-hi = resistor_row(2.0, 6.0, "rhigh", 42.5, 4, ["a", "b"] * 4, {"a": ("s1", "tail"), "b": ("s2", "tail")})
-extent += lo
-extent += hi
-y = lo.top + 4.0
 
 
 def sd_count(parts):
     return len({n for p in parts for n in ([p[1]] if p[0] in ("ptap", "ntap") else [p[3], p[5]])})
 
 
+# R and R2 alternating at the bottom left; beside them the rhigh degeneration (both
+# sides alternating, its buses under R's) and the nMOS rows over it
+lo = resistor_row(2.0, 14.0, "rppd", 143.75, 4, ["R", "R2"] * 9 + ["R"],
+                  {"R": ("nsource", "gnd"), "R2": ("nd", "gnd")})
+x1 = lo.right + 3.0
+hi = resistor_row(x1 + 1.0, 8.0, "rhigh", 42.5, 4, ["a", "b"] * 4, {"a": ("s1", "tail"), "b": ("s2", "tail")})
+extent += lo
+extent += hi
+y = hi.top + 2.0
 for parts in [diode_row, misc_row, ota_row, *k_rows[::-1]]:
     y0 = y + 1.0 + sd_count(parts)
-    box = row(2.0, y0, parts)
+    box = row(x1, y0, parts)
     extent += box
     y = box.top + 1.5
     if parts is diode_row:
-        rect(NWELL, 1.0, y0 - 1.0, 9.7, y0 + 3.0)
-# pMOS row in its own well with a tie ring
+        rect(NWELL, x1 - 1.0, y0 - 1.0, x1 + 7.7, y0 + 3.0)
+# pMOS row over both, in its own well with a tie ring
+y = max(y, lo.top + 1.5)
 y0 = y + 3.0 + sd_count(p_row)
 pbox = row(2.0, y0, p_row)
 tie_ring(pbox.enlarged(1.0, 1.0), None, "vin")
