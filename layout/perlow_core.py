@@ -6,10 +6,18 @@ import pya
 LIB = "SG13_dev"
 OUT = globals().get("out") or (sys.argv[1] if len(sys.argv) > 1 else "build/gds/perlow_core.gds")
 
+# the kit's PCells, also outside the KLayout application
+if LIB not in pya.Library.library_names():
+    base = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+    sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api", "source", "python")]
+    if not pya.Technology.has_technology("sg13g2"):
+        pya.Technology.create_technology("sg13g2")
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
 # LAYERS
 ACTIV, POLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
 M1, V1, M2, V2, M3, V3, M4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
-M5, TV1, TM1 = (67, 0), (125, 0), (126, 0)
+M5, TM1 = (67, 0), (126, 0)
 M3_PIN, M3_TEXT = (30, 2), (30, 25)
 
 ly = pya.Layout()
@@ -52,7 +60,7 @@ def hline(layer, y, x1, x2, w=0.4):
 TRUNK_NETS = ["vin", "gnd", "ref_en_hv", "ref_en_hvb", "fb", "gate", "vout", "vref", "pbias", "nbias",
               "nsource", "kick", "md", "tail", "s1", "s2", "nd"]
 PORTS = ["vin", "gnd", "ref_en_hv", "ref_en_hvb", "fb", "gate", "vout", "vref", "pbias", "nbias"]
-drops = {net: [] for net in TRUNK_NETS}      # (y, layer below) where a wire meets its trunk
+drops = {net: [] for net in TRUNK_NETS}      # heights where wires meet the trunk
 buses = []                                   # (net, y, x_from), finished once trunks are placed
 ring_taps = []                               # (net, x of the ring's right side) joined where a bus crosses
 
@@ -82,7 +90,7 @@ def row(x0, y0, parts):
             if part[0] == "ptap":
                 cell = place("ptap1", x, y0, w=f"{cell_w}u", l=f"{cell_l}u")
             else:
-                cell = ntap_tie(x, y0, cell_w, cell_l)
+                ntap_tie(x, y0, cell_w, cell_l)
             stubs.append((part[1], x + 0.5, y0 + 0.3, sd_y[part[1]]))
             boxes += pya.DBox(x, y0, x + cell_w, y0 + cell_l).enlarged(0.62, 0.62)
             width = cell_w
@@ -118,7 +126,6 @@ def ntap_tie(x, y, w, l):
         for xx in (x + 0.08, x + w / 2 - 0.08, x + w - 0.24):
             rect(CONT, xx, yy, xx + 0.16, yy + 0.16)
         yy += 0.34
-    return None
 
 
 def tie_ring(box, implant, net):
