@@ -14,6 +14,7 @@ venable enable 0 PWL(0 0 {tenable} 0 {tenable+20n} {vlogic})
 xdref enable ref_en vlogic 0 bench_drive
 
 * CORE WITH ITS LOADS
+* Only the core is drawn: its neighbours are the schematics read in above.
 * The core carries the OTA, pass gate and comparator inputs it carries in the macro; a unit
 * mirror on nbias reads out the reference current.
 xlsref ref_en ref_en_hv ref_en_hvb vlogic vin 0 perlow_ls_up
