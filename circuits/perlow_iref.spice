@@ -42,10 +42,4 @@ xcsupply vin pbias cap_cmim w=12u l=12u                 ; 216 fF
 * POWER-DOWN
 xpoff pbias ref_en_hv vin vin sg13_hv_pmos w=1u l=0.5u ; pMOS mirrors off
 xnoff nbias ref_en_hvb gnd gnd sg13_hv_nmos w=1u l=0.5u ; nMOS mirrors off
-
-* WIRE LOADS
-xc1 pbias gnd cparasitic c=20f
-xc2 nbias gnd cparasitic c=20f
-xc3 nsource gnd cparasitic c=10f
-xc4 kick gnd cparasitic c=3f
 .ends perlow_iref

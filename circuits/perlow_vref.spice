@@ -17,8 +17,4 @@ xr6 r5 r6 gnd rppd w=0.5u l=575u
 xr7 r6 r7 gnd rppd w=0.5u l=575u
 xr8 r7 r8 gnd rppd w=0.5u l=575u
 xr9 r8 gnd gnd rppd w=0.5u l=575u
-
-* WIRE LOADS
-xc1 vref gnd cparasitic c=10f
-xc2 nd gnd cparasitic c=10f
 .ends perlow_vref
