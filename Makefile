@@ -51,7 +51,7 @@ signoff: deps rtl layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 figures: main
-	cp build/plots/burst.png docs/burst.png
+	cp build/plots/burst.png doc/burst.png
 
 clean:
 	rm -rf build

@@ -43,6 +43,15 @@ xload vout 0 iset bench_load
 
 .control
 op
+
+* the slew boost and the anti-windup clamp idle while the loop regulates
+let boost = vector(2)
+let boost[0] = v(vin) - v(xpass.bup)
+let boost[1] = v(vin) - v(xpass.bdown)
+let boost_vsg_mv = vecmax(boost)*1e3
+let clamp_vsg_mv = (v(vout) - v(gate))*1e3
+print boost_vsg_mv clamp_vsg_mv
+
 ac dec 40 1 10meg
 let loopgain = -v(tap)/v(fb)
 let magnitude = db(loopgain)

@@ -1,8 +1,8 @@
-Perlow mode changes, rail events and input bursts
+Perlow mode changes and rail events
 .include circuits/perlow_core.spice
 .include circuits/perlow.spice
 .include benches/fixture.inc
-.param source0=0 source1={vdd} source2={vdd} tsource1=10u rise1=1u tsource2=1 rise2=1u
+.param source0=0 source1={vdd} source2={vdd} source3={vdd} tsource1=10u rise1=1u tsource2=1 rise2=1u tsource3=2
 .param logic0={vlogic} tlogic=1
 .param ref1=0 ref2=1 ref3=1 pass1=0 pass2=1 pass3=1
 .param iload=10u
@@ -10,9 +10,10 @@ Perlow mode changes, rail events and input bursts
 .csparam vdd_level={vdd}
 
 * SUPPLY AND LOGIC
-* The source moves twice (source0 to source1 to source2); vlogic starts at logic0 and comes up
-* at tlogic; ref_en and pass_en each rise, fall and rise again at their three times.
-vsource src 0 PWL(0 {source0} {tsource1} {source0} {tsource1+rise1} {source1} {tsource2} {source1} {tsource2+rise2} {source2})
+* The source moves three times (source0 to source1 to source2 to source3); vlogic starts at
+* logic0 and comes up at tlogic; ref_en and pass_en each rise, fall and rise again at their
+* three times.
+vsource src 0 PWL(0 {source0} {tsource1} {source0} {tsource1+rise1} {source1} {tsource2} {source1} {tsource2+rise2} {source2} {tsource3} {source2} {tsource3+rise2} {source3})
 xsupply src vin 0 bench_supply
 vlogic vlogic 0 PWL(0 {logic0} {tlogic} {logic0} {tlogic+10u} {vlogic})
 vref_en ref_drive 0 PWL(0 0 {ref1} 0 {ref1+20n} {vlogic} {ref2} {vlogic} {ref2+20n} 0 {ref3} 0 {ref3+20n} {vlogic})
@@ -32,8 +33,8 @@ isetting 0 iset {iload}
 xload vout 0 iset bench_load
 
 .control
-let peaks = vector(7)
-let lows = vector(7)
+let peaks = vector(5)
+let lows = vector(5)
 
 * rail ramp of 1 us, enable high
 tran 1u 1.5m 0 0.5u
@@ -67,6 +68,7 @@ alterparam logic0=$&vlogic_level
 alterparam tlogic=1
 alterparam source2=0
 alterparam tsource2=1m
+alterparam tsource3=1.5m
 alterparam ref2=2m
 alterparam pass2=2m
 reset
@@ -79,6 +81,7 @@ let lows[3] = low
 * enable dropped during wake-up and raised again
 alterparam source2=$&vdd_level
 alterparam tsource2=1
+alterparam tsource3=2
 alterparam ref1=100u
 alterparam ref2=250u
 alterparam ref3=300u
@@ -92,36 +95,9 @@ meas tran low min v(vout)
 let peaks[4] = peak
 let lows[4] = low
 
-* input burst from 1.6 V to 3.0 V while regulating at 1 uA
-alterparam ref1=0
-alterparam ref2=1
-alterparam pass1=0
-alterparam pass2=1
-alterparam source1=1.6
-alterparam source2=3.0
-alterparam tsource2=1m
-alterparam iload=1u
-reset
-tran 1u 2m 0 0.5u
-meas tran peak max v(vout) from=0.9m to=2m
-meas tran low min v(vout) from=0.9m to=2m
-let peaks[5] = peak
-let lows[5] = low
-
-* the same burst from a rail sagged to 1.15 V
-alterparam source1=1.15
-reset
-tran 1u 2m 0 0.5u
-meas tran peak max v(vout) from=0.9m to=2m
-meas tran low min v(vout) from=0.9m to=2m
-let peaks[6] = peak
-let lows[6] = low
-
 print peaks lows
-let vout_peak_v = vecmax(peaks[0,4])
+let vout_peak_v = vecmax(peaks)
 let vout_min_v = vecmin(lows)
-let vout_line_peak_v = vecmax(peaks[5,6])
-let vout_line_min_v = vecmin(lows[5,6])
-print vout_peak_v vout_min_v vout_line_peak_v vout_line_min_v
+print vout_peak_v vout_min_v
 .endc
 .end

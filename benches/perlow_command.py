@@ -39,13 +39,19 @@ def environment():
         raise BenchError(f"not run by signoff: {missing} is not set") from None
 
 
+def drawn(env, cell):
+    """Whether the run's netlist brings the cell itself, as its extracted layout."""
+    return re.search(rf"^\.subckt\s+{cell}\s", Path(env["netlist"]).read_text(), re.I | re.M) is not None
+
+
 def deck_head(env, title):
     """Title, models, the sample's cells and the levels above them."""
+    core = [] if drawn(env, "perlow_core") else [f".include {ROOT}/circuits/perlow_core.spice"]
     return "\n".join([
         title,
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {ROOT}/circuits/perlow_core.spice",
+        *core,
         f".include {ROOT}/circuits/perlow.spice",
         f".include {ROOT}/benches/fixture.inc",
         "",

@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from perlow_command import BenchError, ROOT, environment, main, run_ngspice
+from perlow_command import BenchError, ROOT, drawn, environment, main, run_ngspice
 
 # An .ac, .noise or .dc deck needs its operating point, and this macro has more than one:
 # Newton can land in the reference's zero-current state or with a latch the wrong way. So the
@@ -64,8 +64,12 @@ def prepare(text, env):
     # the run's own parameters (the corner's and a swept iload) come from the header
     for name in re.findall(r"^\.param (\w+)=", Path(env["header"]).read_text(), re.M):
         text = re.sub(rf"^\.param {name}=\S+\n", "", text, flags=re.I | re.M)
+    # a deck that steps temperature from the corner's own starts where the warm-up settled
+    text = re.sub(r"^\.param corner_temp=\S+", f".param corner_temp={env['temp']:g}", text, flags=re.M)
     head = f".include {env['header']}\n.include {env['netlist']}\n"
     title, _, rest = text.partition("\n")
+    if drawn(env, "perlow_core"):
+        rest = rest.replace(".include circuits/perlow_core.spice\n", "")
     rest = rest.replace(".include circuits/", f".include {ROOT}/circuits/").replace(
         ".include benches/", f".include {ROOT}/benches/")
     return title + "\n" + head + rest

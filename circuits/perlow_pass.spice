@@ -7,20 +7,47 @@ xpass vout gate vin vin sg13_hv_pmos w=60u l=0.5u ng=6    ; 20 uA at 250 mV drop
 xhold1 gate pass_en_hv vin vin sg13_hv_pmos w=2u l=0.5u   ; pass_en low: gate at vin
 xhold2 gate bias_ok vin vin sg13_hv_pmos w=2u l=0.5u      ; no bias: gate at vin, whatever the logic says
 
-* OVERSHOOT PULL-UP
-* A rising input lifts vout faster than the OTA's 80 nA can lift the gate through Cc, because
-* the degenerated pair needs a large error to steer its whole tail. This comparator trips when
-* fb passes vref by n UT ln 2 (about 23 mV, 2.4%) and adds 40 nA of pull-up on the gate until
-* vout is back under the trip point. The pull-up is a small current, not a switch to vin: a
-* larger one throws the gate past its mark, and with 1 uA of load vout then dips below the
-* window before the OTA can bring the gate back. It idles at 10 nA.
-xbt btail nbias gnd gnd sg13_hv_nmos w=2u l=4u           ; half unit, 10 nA
-xbr bdiode vref btail gnd sg13_hv_nmos w=4u l=2u m=2     ; vref side twice as wide: the offset
-xbf bout fb btail gnd sg13_hv_nmos w=4u l=2u
-xbd bdiode bdiode vin vin sg13_hv_pmos w=4u l=4u
-xbm bout bdiode vin vin sg13_hv_pmos w=4u l=4u
-xblimit boost pbias vin vin sg13_hv_pmos w=4u l=4u m=2   ; 40 nA at most
-xboost gate bout boost vin sg13_hv_pmos w=1u l=0.5u       ; on once bout falls
+* ANTI-WINDUP
+* In dropout the error amplifier drives the gate to 0 V, and a burst that then lifts vin finds
+* the pass device fully on. This device holds the gate within one threshold of vout. Its bulk
+* is at vin: with the gate above vout the drain would forward-bias a well at vout.
+xclamp gate gate vout vin sg13_hv_pmos w=0.5u l=1u
+
+* SLEW BOOST
+* One weak-inversion pair on fb and vref with a current-mode dead zone on each side: a side's
+* diode carries only what its branch draws beyond 0.6 of the tail, which it reaches 14 mV (about
+* 18 mV at vout) away from balance. Inside that band it passes nothing, so the small-signal
+* loop is the OTA's alone; beyond it the gate current grows with the error, up to 16 x 0.4 x
+* 60 nA. The up side lifts the gate when vout is high, the down side pulls it when vout is low.
+xbtail btail nbias gnd gnd sg13_hv_nmos w=4u l=4u m=3      ; 60 nA
+xbfb bup fb btail gnd sg13_hv_nmos w=4u l=2u
+xbref bdown vref btail gnd sg13_hv_nmos w=4u l=2u
+xbupd bup bup vin vin sg13_hv_pmos w=1u l=2u
+xbupz bup pbias vin vin sg13_hv_pmos w=7.2u l=4u            ; 36 nA, the dead zone
+xbupo gate bup vin vin sg13_hv_pmos w=1u l=0.5u m=4         ; about 16 x the diode
+xbdnd bdown bdown vin vin sg13_hv_pmos w=1u l=2u
+xbdnz bdown pbias vin vin sg13_hv_pmos w=7.2u l=4u          ; 36 nA, the dead zone
+xbdnm bsink bdown vin vin sg13_hv_pmos w=1u l=2u
+xbsinkd bsink bsink gnd gnd sg13_hv_nmos w=1u l=2u
+xbsinko gate bsink gnd gnd sg13_hv_nmos w=1u l=0.5u m=4     ; about 16 x the diode
+
+* INPUT-SLOPE FEEDFORWARD
+* When vin moves, the gate must follow it at Cc dvin/dt (70 nA at the bench's 14 mV/us), which
+* the loop gives only at a large error. Two capacitors sense the slope and mirrors return
+* 8 x 0.54 pF, about 85% of Cc, to the gate: a rising vin is held by xffcu against the up
+* diode, a falling vin pulls vfall down under a common-gate device. Each side idles at 1 nA
+* so that it answers within a few microseconds.
+xffcu vup gnd cap_cmim w=19u l=19u                         ; 0.54 pF
+xffud vup vup vin vin sg13_hv_pmos w=1u l=2u
+xffus vup nbias gnd gnd sg13_hv_nmos w=0.5u l=10u          ; 1 nA idle
+xffuo gate vup vin vin sg13_hv_pmos w=1u l=2u m=8
+xffcd vin vfall cap_cmim w=19u l=19u                       ; 0.54 pF
+xffcg fall nbias vfall gnd sg13_hv_nmos w=4u l=4u          ; vfall idles near 0.1 V
+xffds vfall nbias gnd gnd sg13_hv_nmos w=0.5u l=10u        ; 1 nA idle
+xfffd fall fall vin vin sg13_hv_pmos w=1u l=2u
+xfffm fsink fall vin vin sg13_hv_pmos w=1u l=2u
+xffsd fsink fsink gnd gnd sg13_hv_nmos w=1u l=2u
+xffso gate fsink gnd gnd sg13_hv_nmos w=1u l=2u m=8
 
 * BIAS-GOOD SENSE
 * sense is pulled up by a quarter-unit mirror and down by a unit mirror, so it sits low only
@@ -34,11 +61,15 @@ xip bias_ok sense vin vin sg13_hv_pmos w=0.5u l=2u        ; starved inverter
 xin bias_ok sense gnd gnd sg13_hv_nmos w=0.5u l=2u
 
 * WIRE LOADS
-xc1 gate gnd cparasitic c=20f
+xc1 gate gnd cparasitic c=30f
 xc2 sense gnd cparasitic c=3f
 xc3 bias_ok gnd cparasitic c=3f
-xc4 bout gnd cparasitic c=3f
-xc5 bdiode gnd cparasitic c=2f
+xc4 bup gnd cparasitic c=3f
+xc5 bdown gnd cparasitic c=3f
 xc6 btail gnd cparasitic c=2f
-xc7 boost gnd cparasitic c=3f
+xc7 bsink gnd cparasitic c=3f
+xc8 vup gnd cparasitic c=3f
+xc9 vfall gnd cparasitic c=3f
+xc10 fall gnd cparasitic c=3f
+xc11 fsink gnd cparasitic c=3f
 .ends perlow_pass

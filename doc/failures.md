@@ -1,0 +1,95 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that was kept. Runs are
+named by bench and corner (`signoff sim signoff/perlow.toml BENCH --corner tt`) unless stated.
+
+## Operating points settled in the wrong state
+The first trim search took one `.op` per code and condition. At tt, 4 of its 18 check points
+returned vout near 0 V: gmin and source stepping failed, and ngspice's fallback transient
+operating point left the reference at zero current, where nothing edge-triggered starts it.
+The loop, noise and line benches failed the same way at other corners, even with nodesets on
+the bias nodes and 1 to 10 Tohm shunts on every node (each setting passed at one corner and
+failed at another). A noise run on such a state read 4 uVrms, because the loop was not
+regulating; from a settled state the same bench reads 276 uVrms at tt. Fix: every figure now
+comes from a state the circuit reaches as it does in use. The trim search and the line and
+dropout benches are transients that start from power-down and raise the enables; the .ac,
+.noise and .dc benches (loop, noise, vref) first run as such a transient and take every
+node's settled voltage as a nodeset (benches/settled.py).
+
+## Timestep too small at trim-code and enable edges
+Transients stopped with 'timestep too small' at node vin, at the instants a trim code changed
+or the enable rose, in 18 of 30 trim runs and in single runs of other benches. Causes: the
+default current and charge tolerances (1 pA, 1e-14 C) are coarse for nanoamp nodes, steps of
+up to 2 us jumped across the power-good comparator's snap, and the comparator's hysteresis
+devices left their drain floating while switched out, with a pull-up that made the snap a
+nanosecond edge. Fixes: abstol 1e-15, chgtol 1e-16 and trtol 1 for every simulation (set once
+in signoff/perlow.toml), steps of at most 0.5 us, the hysteresis devices returned to the
+mirror's diode while out, and a 40 nA current-starved pull-up in the comparator's output.
+
+## Large-signal response: input bursts, input falls and load release
+In the first cut every event that must move the pass gate quickly carried vout out of its
+window (events bench, code 8, tt): a burst from 1.6 V to 3.0 V at 1 uA peaked at 1.328 V, the
+input falling from 3.0 V to 1.6 V dipped vout by 243 mV at 10 uA and 241 mV at 20 uA, and a
+20 to 1 uA release with a 10 us edge lifted it by 93 mV. Cause: the gate moves only at the OTA's
+current through the 5 pF Miller capacitor, Cc x 14 mV/us = 70 nA for the bench's input slope,
+and the degenerated pair gives that only at about 200 mV of error at fb. A release needs the
+pass device's Vsg to fall by 155 mV at tt (moderate inversion at 20 uA), and Cc carries the gate
+with vout until the OTA moves it.
+
+Attempts on row line_burst_peak (the first is the first cut's 40 nA pull-up, kept above in the
+review table) and on the new rows line_fall_dip and load_release_rise:
+- Attempt 1 of line_burst_peak: an overshoot comparator adding 40 nA of gate pull-up. 1.327 V
+  from 1.6 V and 1.539 V from 1.15 V at tt, 1.639 V at ss_cold (modes bench, code 8). Larger
+  fixed pull-ups (200 nA) threw the gate past its mark and vout dipped to 1.058 V; a 3 to 8 pF
+  capacitor from vin to the gate gave 1.287 to 1.483 V; a comparator-driven shunt on vout
+  chattered down to 0.87 V.
+- Attempt 2 of line_burst_peak, attempt 1 of the two new rows (kept, with the results in the
+  README's table): a slew boost, an input-slope feedforward and an anti-windup clamp in
+  `perlow_pass`, the OTA unchanged. Development runs of the events deck at code 8, which led to
+  it, are summarised below because each variant failed in its own way.
+
+Variants on the way, each a development run of the events deck at code 8 (fall dip at 10 uA,
+release rise, burst peak from 1.6 V), not kept:
+- A dead-zone boost alone (one pair, 100 nA tail, output 10 to 16 times the excess over 0.6 of
+  the tail): fall dip 65, 76 and 59 mV, release 40, 43 and 37 mV at tt, ss_cold and ff_hot, and
+  at ss_cold the burst reached 1.322 V. With the boost engaged the loop's unity gain rises far
+  above the 1 uA output pole: after the burst at ss_cold and after a fall at ff_hot vout went
+  into a relaxation oscillation of about 25 mV at fb.
+- The same boost with a 40 nA tail and a 25 times mirror: dip 86 mV, release 82 mV at tt. The
+  diode nodes start from off, and 40 nA charges their mirrors' gates too slowly.
+- The anti-windup clamp first had its bulk at vout: with the gate above vout at a 3.0 V input
+  its drain forward-biased that well, and the burst peaked at 1.78 V. Its bulk is now at vin.
+- A 5 pF capacitor from vin to the gate beside the boost: release 123 mV at tt, because the
+  boost must then move the gate against vin as well.
+- The feedforward with 0.5 um output mirrors: their output conductance differs by side at
+  3.0 V, and vout sat 28 mV low at 20 uA before any event. Output mirrors now share the diodes'
+  2 um length.
+- The feedforward idling at 0.6 nA with a 4 times mirror: fall dip 72 mV, since a small idle
+  current needs more input swing before the mirror answers. A current subtraction before the
+  output mirror, which removes the idle output, slowed it the same way (dip 66 to 70 mV).
+- After a rise the falling side's sensing node is left near 0.75 V and recovers over 500 us;
+  its missing idle current leaves a net gate pull-up that holds the boost near its threshold.
+  Its size is kept to 8 x 1 nA, inside what the OTA covers before the boost acts.
+
+## Divider pole below the loop budget
+The feedback tap's pole fell to 51-77 kHz at codes 8 and 15 (tt, ss_cold), under the plan's
+80 kHz. Cause: rhigh's own area capacitance; the string alone reaches only 115 kHz at code 8.
+Fix: a 1.5 pF cap_cmim from vout to fb inside the divider.
+
+## Level shifter powered up high with vlogic absent
+Without a defined state, the latch of `perlow_ls_up` came up with out at vin at tt (1 us
+ramp), at ss with 3.0 V (10 ms ramp) and at ff (1 us ramp). Cause: with vlogic at 0 V both
+pull-downs are off and the latch's own imbalance decides. Fix: a node coupled to vin by 100 fF,
+held low by an nMOS on vlogic, which clears out while vlogic is absent.
+
+## Down-shifter crowbar current
+The first `perlow_ls_dn` drew 148 nA peak at ff_hot from a slowly moving pgood_hv. Cause: the
+first stage crosses mid-rail slowly, so the second stage conducts for long. Fix: longer devices
+(first-stage pMOS 10 um, second stage 4u/8u): 105 nA peak and 1.6 nA on average.
+
+## Sequencer unknown after reset in co-simulation
+In d_cosim, ref_en rose before en. Cause: vvp starts with rst_n already 0, so a reset held from
+time 0 never gives the flops an edge, and an unknown synchronised en took the set branch. Fix:
+the co-simulation fragment ORs a 1 ns pulse into rst_n, the edge a held reset has in silicon.
+The shim also reported time reversals at output edges with the default 1 ns delay; a 10 ns
+delay removed them.
