@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -12,7 +13,7 @@ from measure import MeasureError, print_figure  # noqa: E402
 TARGET_V = 1.2
 TRIM_VIN = 2.3
 TRIM_TEMP = 27
-TRIM_LOAD = "10u"
+TRIM_LOAD_A = 10e-6
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|mismatched xspice|"
                    r"no such vector|undefined parameter|unable to open|measure .* failed|out of interval", re.I | re.M)
@@ -56,46 +57,104 @@ def deck_head(env, title):
 # Operating points of this macro are not trusted: its reference starts from an edge, and Newton
 # can settle in the zero-current state. Every figure comes from a transient that starts in
 # power-down, raises the enables and lets the regulator settle, as it does in use.
-WAKE = 500e-6          # enables at 10 us; settled well before this
-CODE_TIME = 100e-6     # a 1.4% code step settles within 30 us
-VIN_TIME = 700e-6      # seven 100 us time constants of the storage capacitor
+#
+# The output rises with the code, so the search is successive approximation: code 8 through the
+# wake-up and one trial for each lower bit give the highest code at or below 1.2 V, and a fifth
+# trial measures the code above it (or the result again, if both are known). The nearer of the two
+# is chosen. The transient stops at the end of each trial while the next code is set on the pins,
+# and the 27 C check continues it, so only 0 and 70 C wake the macro again. Each interval leaves its
+# figure within 0.3 mV of its value after intervals twice as long.
+WAKE = 500e-6          # enables at 10 us
+CODE_TIME = 150e-6     # a code step of up to 4 codes
+VIN_TIME = 200e-6      # after vin arrives at its level
 LOAD_TIME = 300e-6
 WINDOW = 20e-6         # each figure is the mean over the last 20 us of its interval
-CHECK_POINTS = [(1.6, "1u", VIN_TIME + WAKE), (1.6, "20u", LOAD_TIME), (2.3, "20u", VIN_TIME),
-                (2.3, "1u", LOAD_TIME), (3.0, "1u", VIN_TIME), (3.0, "20u", LOAD_TIME)]
+EDGE = 1e-6
+MAX_STEP = 0.5e-6      # 1 us steps stopped 2 of 18 runs at a resume or an edge
+TRIALS = 5             # code 8, bits 2 to 0, the result's neighbour
+STORAGE_TAU = 100e-6   # bench supply, 1 kohm into 100 nF
+CHECK_POINTS = [(2.3, 20e-6), (2.3, 1e-6), (1.6, 1e-6), (1.6, 20e-6), (3.0, 20e-6), (3.0, 1e-6)]
+CHECK_TEMPS = (27, 0, 70)
 
 
 def _steps(levels, times):
-    """A PWL of held levels with 1 us edges, each level held until its time."""
-    points = [f"0 {levels[0]}"]
+    """PWL points of held levels with 1 us edges, each level held until its time."""
+    points = [(0.0, levels[0])]
     for level, time in zip(levels[1:], times[:-1]):
-        points.append(f"{time:.6g} {points[-1].split()[1]}")
-        points.append(f"{time + 1e-6:.6g} {level}")
-    return "PWL(" + " ".join(points) + ")"
+        points += [(time, points[-1][1]), (time + EDGE, level)]
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+
+
+def _boost_time(step):
+    """Time the source is driven past a new level: one storage time constant for each 0.7 V."""
+    return STORAGE_TAU * max(1.0, abs(step) / 0.7)
+
+
+def _supply_steps(levels, times):
+    """PWL points of the source, each new level overdriven so that vin arrives at it within its boost time.
+
+    A plain step leaves vin settling on the storage capacitor's 100 us time constant for 700 us. The
+    overdrive puts the step's charge on the capacitor in one to two time constants (to within about
+    4 mV, from the 1 us edges), at an input slope of 11 to 16 mV/us."""
+    points, previous = [(0.0, levels[0])], levels[0]
+    for level, time in zip(levels[1:], times[:-1]):
+        if level == previous:
+            continue
+        boost = _boost_time(level - previous)
+        decay = math.exp(-boost / STORAGE_TAU)
+        over = level + (level - previous) * decay / (1 - decay)
+        points += [(time, previous), (time + EDGE, over), (time + EDGE + boost, over), (time + 2 * EDGE + boost, level)]
+        previous = level
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
 
 
 def search_times():
-    return [WAKE + CODE_TIME * (code + 1) for code in range(16)]
+    """End of each trial: the wake-up with code 8, then a code step each."""
+    return [WAKE + CODE_TIME * trial for trial in range(TRIALS)]
 
 
-def check_times():
-    times, now = [], 0.0
-    for _, _, length in CHECK_POINTS:
-        now += length
+def check_times(start, first):
+    """End of each check point from start, the first held for first and each later one until settled."""
+    times, now = [], start
+    previous = None
+    for vin, _ in CHECK_POINTS:
+        if previous is None:
+            now += first
+        elif vin != previous:
+            now += _boost_time(vin - previous) + VIN_TIME
+        else:
+            now += LOAD_TIME
         times.append(now)
+        previous = vin
     return times
 
 
+def search_check_times():
+    """Check points of the 27 C transient, after the search, with the code and the load stepped at once."""
+    return check_times(search_times()[-1], max(CODE_TIME, LOAD_TIME))
+
+
+def supply_and_load(times, first_levels=()):
+    """PWL points of the source and the load setting through the check points."""
+    vins = [level[0] for level in first_levels] + [vin for vin, _ in CHECK_POINTS]
+    loads = [level[1] for level in first_levels] + [load for _, load in CHECK_POINTS]
+    return _supply_steps(vins, times), _steps(loads, times)
+
+
 def trim_bench(env, check):
-    """The macro with its trim pins, supply and load driven by parameters the search alters."""
+    """The macro with its trim pins, supply and load; the search sets the pins while it runs."""
     search = search_times()
+    if check:
+        times = [search[-1]] + search_check_times()
+        supply, load = supply_and_load(times, [(TRIM_VIN, TRIM_LOAD_A)])
+    else:
+        times = search
+        supply, load = f"0 {TRIM_VIN} 1 {TRIM_VIN}", f"0 {TRIM_LOAD_A} 1 {TRIM_LOAD_A}"
     lines = [deck_head(env, "Perlow trim search" + (" and trimmed output" if check else ""))]
-    params = []
-    for bit in (3, 2, 1, 0):
-        params += [f"b{bit}_{code}={(code >> bit) & 1}" for code in range(16)]
-    params += [f"s{index}={TRIM_VIN} l{index}={TRIM_LOAD}" for index in range(len(CHECK_POINTS))]
-    lines.append(".param " + " ".join(params))
     lines.append(".csparam vlogic_level={vlogic}")
+    # the fallback operating point leaves vin anywhere from 0.2 to 1.2 V: start it at its level
+    lines.append(f".ic v(vin)={TRIM_VIN}")
+    lines.append(f".csparam trim_stop={times[-1]:.6g}")
     lines.append("""
 * SUPPLY AND LOGIC
 xsupply src vin 0 bench_supply
@@ -105,12 +164,11 @@ xdref enable ref_en vlogic 0 bench_drive
 xdpass enable pass_en vlogic 0 bench_drive
 xpgload pgood pgood_buffered vlogic 0 bench_drive""")
     for bit in (3, 2, 1, 0):
-        levels = [f"{{b{bit}_{code}*vlogic}}" for code in range(16)]
-        lines.append(f"vbit{bit} bit{bit} 0 {_steps(levels, search)}")
+        level = "{vlogic}" if bit == 3 else "0"
+        lines.append(f"vbit{bit} bit{bit} 0 PWL(0 {level} 1 {level})")
         lines.append(f"xdt{bit} bit{bit} trim{bit} vlogic 0 bench_drive")
-    steps = check_times()
-    lines.append(f"vsource src 0 {_steps([f'{{s{i}}}' for i in range(len(CHECK_POINTS))], steps)}")
-    lines.append(f"isetting 0 iset {_steps([f'{{l{i}}}' for i in range(len(CHECK_POINTS))], steps)}")
+    lines.append(f"vsource src 0 PWL({supply})")
+    lines.append(f"isetting 0 iset PWL({load})")
     lines.append("""
 * MACRO AND LOAD
 xdut vin vout 0 vlogic ref_en pass_en trim3 trim2 trim1 trim0 pgood perlow
@@ -119,61 +177,91 @@ xload vout 0 iset bench_load
     return "\n".join(lines)
 
 
-def search_control():
-    """Control lines of the search: every code at 27 C, 2.3 V and 10 uA, then the code nearest 1.2 V.
+def _set_code(code, at):
+    """Control lines that move the trim pins to code (an expression) with edges at time at.
 
-    Results live in vectors made before the first analysis, so every later plot sees them: outputs
-    holds each code's vout; kept[0] is vref at 27 C and 2.3 V in the search, the figure that must not
-    move while the sample is kept (kept[2] is the same figure in the check), and kept[1] the chosen code."""
-    search = search_times()
-    lines = ["let outputs = vector(16)", "let kept = vector(3)", "let points = vector(18)", f"option temp = {TRIM_TEMP}",
-             f"tran 1u {search[-1]:.6g} 0 0.5u"]
-    for code, end in enumerate(search):
-        lines.append(f"meas tran vcode avg v(vout) from={end - WINDOW:.6g} to={end:.6g}")
-        lines.append(f"let outputs[{code}] = vcode")
-    lines.append(f"meas tran vref_search avg v(xdut.vref) from={WAKE - WINDOW:.6g} to={WAKE:.6g}")
-    lines.append("let kept[0] = vref_search")
-    lines.append(f"let errors = abs(outputs - {TARGET_V})")
-    # vector(n) counts 0 to n-1, so the running choice starts from code 0 explicitly
-    lines.append("let kept[1] = 0")
-    lines.append(f"foreach code {' '.join(str(code) for code in range(1, 16))}")
-    lines.append("  if errors[$code] < errors[kept[1]]")
-    lines.append("    let kept[1] = $code")
-    lines.append("  end")
-    lines.append("end")
-    lines.append("let vout_untrimmed_v = outputs[8]")
-    lines.append("let chosen = kept[1]")
-    lines.append("print outputs")
-    lines.append("print vout_untrimmed_v chosen")
-    return "\n".join(lines) + "\n"
-
-
-def hold_code_control():
-    """Control lines that hold the chosen code on the pins for every later transient."""
+    A paused transient stops up to one step past its stop time, so the edges start 2 us after it."""
     lines = []
     for bit in (3, 2, 1, 0):
-        lines.append(f"let bit = floor(kept[1]/{2 ** bit}) - 2*floor(kept[1]/{2 ** (bit + 1)})")
-        lines += [f"alterparam b{bit}_{code} = $&bit" for code in range(16)]
+        lines += [f"let old = pins[{bit}]",
+                  f"let new = (floor(({code})/{2 ** bit}) - 2*floor(({code})/{2 ** (bit + 1)}))*vlogic_level",
+                  f"alter @vbit{bit}[pwl] = [ 0 $&old {at:.6g} $&old {at + EDGE:.6g} $&new ]",
+                  f"let pins[{bit}] = new"]
+    return lines
+
+
+def _run_to(end, last):
+    """Control lines that let the transient run on to end, or to its stop time if last."""
+    lines = ["delete all"]
+    if not last:
+        lines.append(f"stop when time > {end:.6g}")
+    return lines + ["resume"]
+
+
+def search_control():
+    """Control lines of the search at 27 C, 2.3 V and 10 uA, ending with the code nearest 1.2 V.
+
+    Results that later plots read live in vectors made before the first analysis: outputs holds
+    each measured code's vout (-1 where not measured), pins the trim pins' levels; kept[0] is vref
+    at 27 C and 2.3 V in the search, the figure that must not move while the sample is kept
+    (kept[2] is the same figure in the check), and kept[1] the chosen code."""
+    ends = search_times()
+    lines = ["let outputs = vector(16)*0 - 1", "let pins = vector(4)*0", "let pins[3] = vlogic_level",
+             "let kept = vector(3)", "let points = vector(18)", "let trial = 8", "let result = 0",
+             f"option temp = {TRIM_TEMP}", f"stop when time > {ends[0]:.6g}", f"tran 1u $&trim_stop 0 {MAX_STEP:.3g}"]
+
+    # code 8 through the wake-up, then bits 2, 1 and 0, then the neighbour
+    for index, end in enumerate(ends[:-1]):
+        lines += [f"meas tran vcode avg v(vout) from={end - WINDOW:.6g} to={end:.6g}",
+                  "let outputs[$&trial] = vcode",
+                  f"if vcode le {TARGET_V}", "  let result = trial", "end"]
+        if index == 0:
+            lines += [f"meas tran vref_search avg v(xdut.vref) from={end - WINDOW:.6g} to={end:.6g}",
+                      "let kept[0] = vref_search"]
+        if index < 3:
+            lines.append(f"let trial = result + {2 ** (2 - index)}")
+        else:
+            # the result and the code above it: whichever of them is not measured yet
+            lines += ["let trial = result + 1",
+                      "if result eq 15", "  let trial = 15", "end",
+                      "if outputs[trial] ge 0", "  let trial = result", "end"]
+        lines += _set_code("trial", end + 2 * EDGE)
+        lines += _run_to(ends[index + 1], last=False)
+    lines += [f"meas tran vcode avg v(vout) from={ends[-1] - WINDOW:.6g} to={ends[-1]:.6g}",
+              "let outputs[$&trial] = vcode"]
+
+    # the nearer of the result and the code above it; a tie keeps the lower code
+    lines += ["let chosen = result", "if result lt 15", "  let above = result + 1",
+              f"  if abs(outputs[above] - {TARGET_V}) lt abs(outputs[result] - {TARGET_V})",
+              "    let chosen = above", "  end", "end",
+              "let kept[1] = chosen", "let vout_untrimmed_v = outputs[8]",
+              "print outputs", "print vout_untrimmed_v chosen"]
     return "\n".join(lines) + "\n"
 
 
 def check_control():
     """Control lines of the check: the chosen code over 0, 27 and 70 C, input and load."""
-    lines = [hold_code_control().rstrip()]
-    for index, (vin, load, _) in enumerate(CHECK_POINTS):
-        lines += [f"alterparam s{index} = {vin}", f"alterparam l{index} = {load}"]
-    lines.append("reset")
-    ends = check_times()
-    for block, temperature in enumerate((0, 27, 70)):
-        lines += [f"option temp = {temperature}", f"tran 1u {ends[-1]:.6g} 0 0.5u"]
-        for index, end in enumerate(ends):
-            vin, load, _ = CHECK_POINTS[index]
-            lines.append(f"meas tran vpoint avg v(vout) from={end - WINDOW:.6g} to={end:.6g}")
-            lines.append(f"let points[{6 * block + index}] = vpoint")
-            lines.append(f"echo point {temperature} C {vin} V {load}A $&vpoint")
+    search_end = search_times()[-1]
+    lines = _set_code("kept[1]", search_end + 2 * EDGE) + _run_to(None, last=True)
+    for block, temperature in enumerate(CHECK_TEMPS):
         if temperature == TRIM_TEMP:
-            lines.append(f"meas tran vref_check avg v(xdut.vref) from={ends[3] - WINDOW:.6g} to={ends[3]:.6g}")
-            lines.append("let kept[2] = vref_check")
+            ends = search_check_times()
+        else:
+            # a new transient from power-down, waking at the first point with the chosen code held
+            ends = check_times(0, WAKE)
+            supply, load = supply_and_load(ends)
+            lines += [f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
+            for bit in (3, 2, 1, 0):
+                lines += [f"let old = pins[{bit}]", f"alter @vbit{bit}[pwl] = [ 0 $&old 1 $&old ]"]
+            lines += [f"option temp = {temperature}", f"tran 1u {ends[-1]:.6g} 0 {MAX_STEP:.3g}"]
+        for index, end in enumerate(ends):
+            vin, load = CHECK_POINTS[index]
+            lines += [f"meas tran vpoint avg v(vout) from={end - WINDOW:.6g} to={end:.6g}",
+                      f"let points[{len(CHECK_POINTS) * block + index}] = vpoint",
+                      f"echo point {temperature} C {vin} V {load * 1e6:g} uA $&vpoint"]
+            if temperature == TRIM_TEMP and (vin, load) == (TRIM_VIN, 1e-6):
+                lines += [f"meas tran vref_check avg v(xdut.vref) from={end - WINDOW:.6g} to={end:.6g}",
+                          "let kept[2] = vref_check"]
     lines += ["let vout_min_v = vecmin(points)", "let vout_max_v = vecmax(points)",
               "let sample_shift_mv = abs(kept[2] - kept[0])*1e3",
               "print vout_min_v vout_max_v sample_shift_mv"]

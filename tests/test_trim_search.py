@@ -1,0 +1,111 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import perlow_command as command  # noqa: E402
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+# SEARCH ON A KNOWN OUTPUT
+# A behavioural stand-in for the macro: vout follows a table of the code on the pins through a
+# 10 us RC, and vref is a fixed source inside xdut, as the search's probes expect.
+
+def search_deck(outputs):
+    code = " + ".join(f"{2 ** bit}*(v(trim{bit}) > 0.6)" for bit in (3, 2, 1, 0))
+    table = ", ".join(f"{index}, {value}" for index, value in enumerate(outputs))
+    pins = "\n".join(f"vbit{bit} trim{bit} 0 PWL(0 {1.2 if bit == 3 else 0} 1 {1.2 if bit == 3 else 0})"
+                     for bit in (3, 2, 1, 0))
+    return f"""Trim search on a known output
+.csparam vlogic_level=1.2
+.csparam trim_stop={command.search_times()[-1]:.6g}
+{pins}
+bcode raw 0 V = pwl({code}, {table})
+rfilter raw vout 1k
+cfilter vout 0 10n
+.subckt reference out
+vreference vref 0 0.9
+rout vref out 1k
+.ends reference
+xdut reference_out reference
+.control
+{command.search_control()}.endc
+.end
+"""
+
+
+def run_search(outputs, tmp_path):
+    text = command.run_ngspice(search_deck(outputs), "search", tmp_path)
+    values = command.printed_values(text, ["chosen", "vout_untrimmed_v"])
+    return int(round(values["chosen"])), values["vout_untrimmed_v"]
+
+
+def nearest(outputs):
+    return int(np.argmin(np.abs(np.asarray(outputs) - command.TARGET_V)))
+
+
+@needs_ngspice
+@pytest.mark.parametrize("outputs", [
+    [1.1 + 0.0137 * code for code in range(16)],               # nearest below the target
+    [1.1 + 0.0137 * code + 0.008 for code in range(16)],       # nearest above it
+    [1.197 + 0.017 * (code - 9) for code in range(16)],        # just under at 9
+    [1.203 + 0.017 * (code - 10) for code in range(16)],       # just over at 10
+    [1.25 + 0.01 * code for code in range(16)],                # every code high
+    [1.0 + 0.01 * code for code in range(16)],                 # every code low
+    [1.2 - 0.017 * (8 - code) - 0.004 for code in range(16)],  # at code 8, below
+])
+def test_search_finds_the_nearest_code(outputs, tmp_path):
+    chosen, untrimmed = run_search(outputs, tmp_path)
+    assert chosen == nearest(outputs)
+    assert untrimmed == pytest.approx(outputs[8], abs=1e-4)
+
+
+# SUPPLY STEPS
+
+def source_points(text):
+    values = [float(field) for field in text.split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def storage_voltage(times, levels, until, start):
+    """vin across the bench's storage capacitor, charged through its 1 kohm from the PWL source."""
+    grid = np.linspace(0, until, 200001)
+    source = np.interp(grid, times, levels)
+    vin, step = start, grid[1] - grid[0]
+    for value in source[:-1]:
+        vin += (value - vin) * (1 - math.exp(-step / command.STORAGE_TAU))
+    return vin
+
+
+@pytest.mark.parametrize("start, level", [(2.3, 1.6), (1.6, 3.0), (3.0, 1.6), (1.6, 2.3)])
+def test_overdrive_brings_vin_to_its_level(start, level):
+    times, levels = source_points(command._supply_steps([start, level], [100e-6, 1]))
+    arrival = 100e-6 + 2 * command.EDGE + command._boost_time(level - start)
+    # the 1 us edges leave about 4 mV, against a quarter of the step for a plain one
+    assert storage_voltage(times, levels, arrival, start) == pytest.approx(level, abs=5e-3)
+    plain_times, plain_levels = source_points(command._steps([start, level], [100e-6, 1]))
+    assert abs(storage_voltage(plain_times, plain_levels, arrival, start) - level) > 0.1
+
+
+def test_overdrive_never_takes_vin_past_its_level():
+    times, levels = source_points(command._supply_steps([2.3, 1.6, 3.0], [100e-6, 600e-6, 1]))
+    assert levels.max() < 3.0 + 0.25
+    for end, level in [(300e-6, 1.6), (1e-3, 3.0)]:
+        assert storage_voltage(times, levels, end, 2.3) == pytest.approx(level, abs=5e-3)
+
+
+def test_check_points_are_held_until_settled():
+    ends = command.check_times(0, command.WAKE)
+    lengths = np.diff([0] + ends)
+    assert len(ends) == len(command.CHECK_POINTS)
+    assert lengths[0] == pytest.approx(command.WAKE)
+    for (vin, _), (previous, _), length in zip(command.CHECK_POINTS[1:], command.CHECK_POINTS, lengths[1:]):
+        wanted = command._boost_time(vin - previous) + command.VIN_TIME if vin != previous else command.LOAD_TIME
+        assert length == pytest.approx(wanted)
