@@ -6,7 +6,7 @@ RTL := rtl/perlow_seq.sv
 VVP := build/rtl/perlow_seq.vvp
 BURST_DIR := build/signoff/perlow.sim.top/spec/top/tt
 
-.PHONY: all main check deps rtl signoff test figures pending clean
+.PHONY: all main check deps rtl signoff test figures pending crossings clean
 
 all: main
 
@@ -41,6 +41,11 @@ test: deps
 
 signoff: deps rtl
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# CROSSINGS
+# The block benches once at the corners beyond the locked three, outside CI; results in doc/crossings.md
+crossings: deps rtl
+	$(PYTHON) benches/crossings/crossings.py
 
 figures: main
 	cp build/plots/burst.png docs/burst.png
