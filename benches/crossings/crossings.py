@@ -106,6 +106,10 @@ def main():
     jobs_at_once = parser.parse_args().jobs
     OUT.mkdir(parents=True, exist_ok=True)
     corners = crossings()
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "signoff"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
     jobs = [(corner, group) for group in RUNS for corner, _ in corners]
     with ThreadPoolExecutor(jobs_at_once) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
@@ -137,17 +141,15 @@ def main():
                                     f"{table[(bench, name, corner)]}{limit}")
 
     # DOCUMENT
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                          text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "signoff"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
     names = [name for name, _ in corners]
     lines = ["# Crossing runs", "",
              "The block benches run once at the corners that the specification's input, temperature and process "
              "ranges allow beyond the three locked ones. They run outside CI, by `make crossings`, from "
              f"`{CONFIG}`, which includes signoff/perlow.toml and adds these corners. Every figure is from the "
              "schematic with estimated wire loads. A limit is shown where a row of the sign-off configuration "
-             "applies at the corner, and a figure that misses it, or that no run gave, is marked FAIL. The trim "
+             "applies, and a figure that misses it, or that no run gave, is marked FAIL. `signoff sim --corner` "
+             "holds every row at the corners it names, so rows that the specification holds at one corner "
+             "(the power-down current at ff_hot) are shown against their limit here too. The trim "
              "and whole-circuit benches (trim, top) and the benches of rows held at one corner (iq, noise, "
              "dropout) are not run here.", "",
              f"Made at commit {head}{' with uncommitted changes in circuits/, benches/ or signoff/' if dirty else ''}, "
