@@ -54,15 +54,26 @@ def command(corner, group):
     return line
 
 
-def run(corner, group):
+def run(corner, group, head):
     """Run one group at one crossing; its output and exit status, kept whatever they are."""
     line = command(corner, group)
     start = time.monotonic()
     result = subprocess.run(line, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     minutes = (time.monotonic() - start) / 60
-    name = f"{corner}_{group}.log"
-    (OUT / name).write_text(" ".join(line) + "\n" + result.stdout)
+    (OUT / f"{corner}_{group}.log").write_text(
+        f"{' '.join(line)}\n# commit {head}, exit {result.returncode}, {minutes:.1f} min\n{result.stdout}")
     return corner, group, result.returncode, result.stdout, minutes
+
+
+def from_log(corner, group):
+    """A run's result as its log kept it; a missing or unreadable log is a run that failed."""
+    path = OUT / f"{corner}_{group}.log"
+    try:
+        _, status, output = path.read_text().split("\n", 2)
+        found = re.match(r"# commit (\S+), exit (-?\d+), ([\d.]+) min$", status)
+        return corner, group, int(found.group(2)), output, float(found.group(3)), found.group(1)
+    except (OSError, ValueError, AttributeError):
+        return corner, group, 1, "", 0.0, "unknown"
 
 
 def parse(output):
@@ -91,6 +102,11 @@ def row_figures():
     return found
 
 
+def pending_rows():
+    """Rows of the sign-off configuration that stand in signoff/pending."""
+    return set(re.findall(r"^perlow:spec:(\w+)", (ROOT / "signoff" / "pending").read_text(), re.M))
+
+
 def cell(value, outcome):
     if value is None:
         return "**FAIL: no figure**"
@@ -103,7 +119,8 @@ def cell(value, outcome):
 def main():
     parser = argparse.ArgumentParser(description="block benches at the crossing corners; results in doc/crossings.md")
     parser.add_argument("-j", "--jobs", type=int, default=JOBS, help="signoff runs at once, one core each")
-    jobs_at_once = parser.parse_args().jobs
+    parser.add_argument("--from-logs", action="store_true", help="write the table from the last runs' logs")
+    arguments = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
     corners = crossings()
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -111,34 +128,43 @@ def main():
     dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "signoff"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     jobs = [(corner, group) for group in RUNS for corner, _ in corners]
-    with ThreadPoolExecutor(jobs_at_once) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+    if arguments.from_logs:
+        logged = [from_log(*job) for job in jobs]
+        results = [result[:5] for result in logged]
+        heads = sorted({result[5] for result in logged})
+        head, dirty = ", ".join(heads), ""
+    else:
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            results = list(pool.map(lambda job: run(*job, head), jobs))
 
     # FIGURES AND ROWS
     by_figure = {}
     for row, figure in row_figures().items():
         by_figure.setdefault(figure, []).append(row)
     table, limits, failures, crashes = {}, {}, [], []
+    pending = pending_rows()
     for corner, group, code, output, _ in results:
         figures, rows = parse(output)
-        if code != 0:
-            crashes.append(f"`{' '.join(command(corner, group))}` exited {code}")
+        # signoff sim exits 1 for a missed row; any other failure leaves a figure missing below
+        if code != 0 and all(status.startswith("met") for status, _ in rows.values()):
+            crashes.append(f"`{' '.join(command(corner, group))}` exited {code} with no row missed")
         for bench, run_name, _, names in BENCHES:
             if run_name != group:
                 continue
             at = RUNS[group]
             for name in names:
                 value = figures.get((bench, name))
-                outcome = None
+                outcome, open_row = None, ""
                 for row in by_figure.get(f"{bench}.{name}", []):
                     if row in rows:
                         outcome = rows[row]
+                        open_row = f" (row {row} stands in signoff/pending)" if row in pending else ""
                         limits.setdefault((bench, name), set()).add(f"{rows[row][1]} ({row})")
                 table[(bench, name, corner)] = cell(value, outcome)
                 if value is None or (outcome and not outcome[0].startswith("met")):
                     limit = f", limit {outcome[1]}" if outcome and outcome[1] else ""
                     failures.append(f"{bench} {name}{' at ' + at if at else ''}, {corner}: "
-                                    f"{table[(bench, name, corner)]}{limit}")
+                                    f"{table[(bench, name, corner)]}{limit}{open_row}")
 
     # DOCUMENT
     names = [name for name, _ in corners]
@@ -151,9 +177,11 @@ def main():
              "holds every row at the corners it names, so rows that the specification holds at one corner "
              "(the power-down current at ff_hot) are shown against their limit here too. The trim "
              "and whole-circuit benches (trim, top) and the benches of rows held at one corner (iq, noise, "
-             "dropout) are not run here.", "",
-             f"Made at commit {head}{' with uncommitted changes in circuits/, benches/ or signoff/' if dirty else ''}, "
-             f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}, by:", ""]
+             "dropout) are not run here. signoff sim exits 1 when a row is missed, and `make crossings` fails "
+             "while any figure here fails.", "",
+             f"Run at commit {head}{' with uncommitted changes in circuits/, benches/ or signoff/' if dirty else ''}; "
+             f"table written {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}. The runs, with their exit status "
+             "and minutes on one core:", ""]
     for corner, group, code, _, minutes in results:
         lines.append(f"    {' '.join(command(corner, group))}    # exit {code}, {minutes:.1f} min")
     lines += ["", "## Crossings", "", "| crossing | process, input, temperature, passives, logic supply |", "|---|---|"]
