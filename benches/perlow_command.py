@@ -62,8 +62,9 @@ def deck_head(env, title):
 # wake-up and one trial for each lower bit give the highest code at or below 1.2 V, and a fifth
 # trial measures the code above it (or the result again, if both are known). The nearer of the two
 # is chosen. The transient stops at the end of each trial while the next code is set on the pins,
-# and the 27 C check continues it, so only 0 and 70 C wake the macro again. Each interval leaves its
-# figure within 0.3 mV of its value after intervals twice as long.
+# and the 27 C check continues it, so only 0 and 70 C wake the macro again. Against runs with an
+# 800 us wake-up, 200 us trials, 400 us load points and 600 us after each vin step, every check
+# point stayed within 0.4 mV and every code the same (sample 1 at tt, ss_cold and ff_hot).
 WAKE = 500e-6          # enables at 10 us
 CODE_TIME = 150e-6     # a code step of up to 4 codes
 VIN_TIME = 200e-6      # after vin arrives at its level
