@@ -68,9 +68,10 @@ def deck_head(env, title):
 # wake-up and one trial for each lower bit give the highest code at or below 1.2 V, and a fifth
 # trial measures the code above it (or the result again, if both are known). The nearer of the two
 # is chosen. The transient stops at the end of each trial while the next code is set on the pins,
-# and the 27 C check continues it, so only 0 and 70 C wake the macro again. Against runs with an
-# 800 us wake-up, 200 us trials, 400 us load points and 600 us after each vin step, every check
-# point stayed within 0.4 mV and every code the same (sample 1 at tt, ss_cold and ff_hot).
+# and the 27 C check continues it; 0 and 70 C wake the macro again, and a last short wake-up at
+# 27 C repeats the search's vref for DR-7. Against runs with an 800 us wake-up, 200 us trials,
+# 400 us load points and 600 us after each vin step, every check point stayed within 0.4 mV and
+# every code the same (sample 1 at tt, ss_cold and ff_hot).
 WAKE = 500e-6          # enables at 10 us
 CODE_TIME = 150e-6     # a code step of up to 4 codes
 VIN_TIME = 200e-6      # after vin arrives at its level
@@ -211,7 +212,8 @@ def search_control():
     Results that later plots read live in vectors made before the first analysis: outputs holds
     each measured code's vout (-1 where not measured), pins the trim pins' levels; kept[0] is vref
     at 27 C and 2.3 V in the search, the figure that must not move while the sample is kept
-    (kept[2] is the same figure in the check), and kept[1] the chosen code."""
+    (kept[2] is the same figure after the check, in a transient of its own), and kept[1] the
+    chosen code."""
     ends = search_times()
     lines = ["let outputs = vector(16)*0 - 1", "let pins = vector(4)*0", "let pins[3] = vlogic_level",
              "let kept = vector(3)", "let points = vector(18)", "let trial = 8", "let result = 0",
@@ -266,9 +268,14 @@ def check_control():
             lines += [f"meas tran vpoint avg v(vout) from={end - WINDOW:.6g} to={end:.6g}",
                       f"let points[{len(CHECK_POINTS) * block + index}] = vpoint",
                       f"echo point {temperature} C {vin} V {load * 1e6:g} uA $&vpoint"]
-            if temperature == TRIM_TEMP and (vin, load) == (TRIM_VIN, 1e-6):
-                lines += [f"meas tran vref_check avg v(xdut.vref) from={end - WINDOW:.6g} to={end:.6g}",
-                          "let kept[2] = vref_check"]
+
+    # DR-7: vref at 27 C and 2.3 V once more, in a transient of its own from power-down, so that
+    # a mismatch sample redrawn by a new analysis would show against the search's figure
+    lines += [f"alter @vsource[pwl] = [ 0 {TRIM_VIN} 1 {TRIM_VIN} ]",
+              f"alter @isetting[pwl] = [ 0 {TRIM_LOAD_A:.6g} 1 {TRIM_LOAD_A:.6g} ]",
+              f"option temp = {TRIM_TEMP}", f"tran 1u {WAKE:.6g} 0 {MAX_STEP:.3g}",
+              f"meas tran vref_check avg v(xdut.vref) from={WAKE - WINDOW:.6g} to={WAKE:.6g}",
+              "let kept[2] = vref_check"]
     lines += ["let vout_min_v = vecmin(points)", "let vout_max_v = vecmax(points)",
               "let sample_shift_mv = abs(kept[2] - kept[0])*1e3",
               "print vout_min_v vout_max_v sample_shift_mv"]

@@ -23,11 +23,12 @@ BENCHES = [
     ("loop", "loop", "loop at 1 uA (ota, pass, divider)", ["pm_deg", "ugf_hz"]),
     ("line", "blocks", "line regulation (pass, loop, reference)", ["dv_mv"]),
     ("loadstep", "blocks", "load step (pass, loop)", ["undershoot_mv", "vout_min_v"]),
-    ("modes", "modes", "mode changes and bursts (pass gate holds, shifters, pgood)",
-     ["vout_peak_v", "vout_min_v", "vout_line_peak_v", "vout_line_min_v"]),
+    ("modes", "modes", "mode changes (pass gate holds, shifters, pgood)", ["vout_peak_v", "vout_min_v"]),
+    ("events", "events", "input bursts and falls, load release (boost, feedforward, clamp)",
+     ["fall_dip_mv", "release_rise_mv", "vout_line_peak_v", "vout_line_min_v"]),
 ]
 # each run's --at setting; the longest run goes last
-RUNS = {"blocks": None, "loop": "iload=1u", "modes": None}
+RUNS = {"blocks": None, "loop": "iload=1u", "modes": None, "events": None}
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)[^:]*: (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 LIMIT = re.compile(r"^\S+ ?([^(]*?) \((at (?:least|most)[^)]*)\)")
