@@ -9,19 +9,28 @@ from perlow_command import (ROOT, deck_head, environment, main, printed_values, 
 from measure import MeasureError, average, crossing, crossings, peak, read_wrdata, settle_time
 
 # BURST TIMING
-# rail up, enable, wake, 10 uA, a step to 20 uA and back, the rail lost and back with enable
-# high, enable low, a second wake-up, enable low, rail down
+# rail up, enable, wake, 10 uA, a step to 20 uA and back, a 60 us source dropout, the rail lost
+# and back with enable high, enable low, a second wake-up, enable low, rail down
 RAIL_UP = 20e-6
 ENABLE = 300e-6
 STEP_UP = 1.2e-3
 STEP_DOWN = 1.5e-3
-RAIL_LOST = 1.8e-3
-RAIL_BACK = 2.1e-3
-ENABLE_LOW = 2.9e-3
-ENABLE_AGAIN = 3.1e-3
-ENABLE_END = 4.0e-3
-RAIL_DOWN = 4.1e-3
-STOP = 4.4e-3
+DROPOUT = 1.6e-3
+DROPOUT_END = 1.66e-3
+RAIL_LOST = 2.1e-3
+RAIL_BACK = 2.4e-3
+ENABLE_LOW = 3.2e-3
+ENABLE_AGAIN = 3.4e-3
+ENABLE_END = 4.3e-3
+RAIL_DOWN = 4.4e-3
+STOP = 4.7e-3
+
+# READY VALIDITY
+# ready may stand over an output under the window only for the time pgood takes to fall: the
+# comparator and down-shifter, 11.4 to 14.8 us from vout crossing the falling trip to pgood at
+# the sequencer's buffer when the rail is lost (pgood bench, tt to ff_hot), rounded up for
+# mismatch; the asynchronous clear and the kit buffers add tens of nanoseconds.
+READY_DELAY = 16e-6
 SIGNALS = ["vin", "vout", "en", "ref_en", "pass_en", "ready", "pgood", "iout"]
 
 
@@ -51,7 +60,8 @@ def burst_deck(env, code):
                       f"xdt{bit} bit{bit} trim{bit} vlogic 0 bench_drive"
                       for bit, value in zip((3, 2, 1, 0), bits))
     period = 1 / 32768
-    rail = (f"PWL(0 0 {RAIL_UP} 0 {RAIL_UP + 10e-6} {{vdd}} {RAIL_LOST} {{vdd}} {RAIL_LOST + 1e-6} 0 "
+    rail = (f"PWL(0 0 {RAIL_UP} 0 {RAIL_UP + 10e-6} {{vdd}} {DROPOUT} {{vdd}} {DROPOUT + 1e-6} 0 "
+            f"{DROPOUT_END} 0 {DROPOUT_END + 1e-6} {{vdd}} {RAIL_LOST} {{vdd}} {RAIL_LOST + 1e-6} 0 "
             f"{RAIL_BACK} 0 {RAIL_BACK + 10e-6} {{vdd}} {RAIL_DOWN} {{vdd}} {RAIL_DOWN + 1e-6} 0)")
     enable = (f"PWL(0 0 {ENABLE} 0 {ENABLE + 20e-9} {level} {ENABLE_LOW} {level} {ENABLE_LOW + 20e-9} 0 "
               f"{ENABLE_AGAIN} 0 {ENABLE_AGAIN + 20e-9} {level} {ENABLE_END} {level} {ENABLE_END + 20e-9} 0)")
@@ -104,11 +114,22 @@ def bench():
     settled = settle_time(time[time < STEP_UP], vout[time < STEP_UP], enable_at, final=final, tol=0.02)
     wake_us = settled * 1e6
 
-    # ready may only rise over an output inside the window; its fall is debounced by design
+    # ready may only rise over an output inside the window
     rises = crossings(time, data["ready"], half, "rise")
-    if len(rises) < 3:
-        raise MeasureError(f"ready rose {len(rises)} times in the burst, not 3 (wake, rail back, second wake)")
+    if len(rises) < 4:
+        raise MeasureError(f"ready rose {len(rises)} times in the burst, not 4 (wake, after the dropout, rail back, "
+                           "second wake)")
     ready_rise_vout = min(float(np.interp(rise, time, vout)) for rise in rises)
+
+    # ready may stand over an output under the window only for pgood's own delay: the lowest vout
+    # READY_DELAY before any instant at which ready is high
+    falls = crossings(time, data["ready"], half, "fall")
+    if len(falls) < 3:
+        raise MeasureError(f"ready fell {len(falls)} times in the burst, not 3 or more (dropout, rail lost, "
+                           "enable low)")
+    high = np.concatenate([time[data["ready"] > half], falls])
+    ready_vout_min = float(np.interp(high - READY_DELAY, time, vout).min())
+    dropout_ready = crossing(time, data["ready"], half, "fall", after=DROPOUT)
     second_enable = crossing(time, data["en"], half, "rise", after=ENABLE_LOW)
     second_ready = crossing(time, data["ready"], half, "rise", after=second_enable)
 
@@ -120,6 +141,8 @@ def bench():
         "code": code,
         "ready_rise_vout_v": ready_rise_vout,
         "ready_rises": len(rises),
+        "ready_vout_min_v": ready_vout_min,
+        "dropout_ready_fall_us": (dropout_ready - DROPOUT) * 1e6,
         "second_ready_us": (second_ready - second_enable) * 1e6,
     })
 

@@ -1,31 +1,60 @@
 .subckt perlow_pgood fb vref nbias pbias pass_en_hv bias_ok pgood_hv vin gnd
 
 * TAIL
-xtail tail nbias gnd gnd sg13_hv_nmos w=4u l=4u ; one unit, 20 nA
+* Two parallel pairs of series units: the iref diode's W/L at four times its area, so the
+* tail's own mirror error (which scales both thresholds) halves
+xtail1 tail_mid1 nbias gnd gnd sg13_hv_nmos w=4u l=4u ; 20 nA in all
+xtail2 tail nbias tail_mid1 gnd sg13_hv_nmos w=4u l=4u
+xtail3 tail_mid2 nbias gnd gnd sg13_hv_nmos w=4u l=4u
+xtail4 tail nbias tail_mid2 gnd sg13_hv_nmos w=4u l=4u
 
 * INPUT PAIR
-* Both sides run in weak inversion. The fb side is 3 times wider and its mirror half has a
-* third of the gain.
-xinref mirror vref tail gnd sg13_hv_nmos w=4u l=2u
-xinfb1 compare fb tail gnd sg13_hv_nmos w=4u l=2u
-xinfb2 compare fb tail gnd sg13_hv_nmos w=4u l=2u
-xinfb3 compare fb tail gnd sg13_hv_nmos w=4u l=2u
+* Eight equal units a side, each its own instance, in one common-centroid row. A unity mirror
+* forces equal side currents at the trip, so the pair adds no offset of its own beyond mismatch
+* (about 1.2 mV at 8 um2 a unit); the thresholds come from the source resistors alone.
+xinref1 mirror vref source_ref gnd sg13_hv_nmos w=2u l=4u
+xinref2 mirror vref source_ref gnd sg13_hv_nmos w=2u l=4u
+xinref3 mirror vref source_ref gnd sg13_hv_nmos w=2u l=4u
+xinref4 mirror vref source_ref gnd sg13_hv_nmos w=2u l=4u
+xinref5 mirror vref source_ref gnd sg13_hv_nmos w=2u l=4u
+xinref6 mirror vref source_ref gnd sg13_hv_nmos w=2u l=4u
+xinref7 mirror vref source_ref gnd sg13_hv_nmos w=2u l=4u
+xinref8 mirror vref source_ref gnd sg13_hv_nmos w=2u l=4u
+xinfb1 compare fb source_fb gnd sg13_hv_nmos w=2u l=4u
+xinfb2 compare fb source_fb gnd sg13_hv_nmos w=2u l=4u
+xinfb3 compare fb source_fb gnd sg13_hv_nmos w=2u l=4u
+xinfb4 compare fb source_fb gnd sg13_hv_nmos w=2u l=4u
+xinfb5 compare fb source_fb gnd sg13_hv_nmos w=2u l=4u
+xinfb6 compare fb source_fb gnd sg13_hv_nmos w=2u l=4u
+xinfb7 compare fb source_fb gnd sg13_hv_nmos w=2u l=4u
+xinfb8 compare fb source_fb gnd sg13_hv_nmos w=2u l=4u
+
+* THRESHOLD
+* The vref side's source resistor sets the falling trip at fb = vref - itail/2 roff; the fb
+* side's, in circuit while pgood_hv is low, lifts the rising trip by itail/2 rhys. itail copies
+* ibias, and both resistors are cut from R's rppd segment, so the offsets hold their ratio to
+* R over process; they still follow ibias's n UT (0.88 to 1.31 of typical, ss_cold to ff_hot).
+* Whole segments where possible: 13 half segments stalled ngspice at the enable edge.
+xroff1 source_ref roff1 gnd rppd w=0.5u l=575u ; 6.5 segments of R, 1.95 Mohm
+xroff2 roff1 roff2 gnd rppd w=0.5u l=575u
+xroff3 roff2 roff3 gnd rppd w=0.5u l=575u
+xroff4 roff3 roff4 gnd rppd w=0.5u l=575u
+xroff5 roff4 roff5 gnd rppd w=0.5u l=575u
+xroff6 roff5 roff6 gnd rppd w=0.5u l=575u
+xroff7 roff6 tail gnd rppd w=0.5u l=287.5u ; half segment
+xrhys1 source_fb tail gnd rppd w=0.5u l=287.5u ; half segment, 0.15 Mohm
 
 * HYSTERESIS
-* Two more fb units feed the mirror's diode while pgood_hv is low, and the compare node while it
-* is high. The pair then balances at fb = vref - n UT ln 7 rising (93% of vref) and
-* vref - n UT ln 15 falling (90%). Their drain is never left floating: a floating node here
-* stalled both the operating point and the transient at the switching instant.
-xhysteresis1 hysteresis fb tail gnd sg13_hv_nmos w=4u l=2u
-xhysteresis2 hysteresis fb tail gnd sg13_hv_nmos w=4u l=2u
-xhysteresis_switch compare pgood_hv hysteresis gnd sg13_hv_nmos w=1u l=0.45u
-xhysteresis_return mirror pgood_hv hysteresis vin sg13_hv_pmos w=1u l=0.4u
+* Shorts rhys while pgood_hv is high: trips 2.6% (rising) and 3.2% (falling) under the
+* regulated fb at tt, inside 1.12/1.184 = 94.6% and 99% with room for mismatch and corners
+xhysteresis source_fb pgood_hv tail gnd sg13_hv_nmos w=1u l=0.45u ; 20 kohm on, beside 0.15 Mohm
 
 * LOAD
-xmirror1 mirror mirror vin vin sg13_hv_pmos w=2u l=4u
-xmirror2 mirror mirror vin vin sg13_hv_pmos w=2u l=4u
-xmirror3 mirror mirror vin vin sg13_hv_pmos w=2u l=4u
-xload compare mirror vin vin sg13_hv_pmos w=2u l=4u ; a third of the diode
+* Unity mirror of two units a side, long for matching: 1.1 mV a unit, about 1 mV at the input
+xmirror1 mirror mirror vin vin sg13_hv_pmos w=2u l=8u
+xmirror2 mirror mirror vin vin sg13_hv_pmos w=2u l=8u
+xload1 compare mirror vin vin sg13_hv_pmos w=2u l=8u
+xload2 compare mirror vin vin sg13_hv_pmos w=2u l=8u
 
 * ENABLE INVERTERS
 xpass_enp pass_en_b pass_en_hv vin vin sg13_hv_pmos w=0.5u l=4u ; long, inputs may move slowly
@@ -49,10 +78,11 @@ xclamp_en pgood_hv pass_en_b gnd gnd sg13_hv_nmos w=1u l=0.45u
 xclamp_ok pgood_hv bias_ok_b gnd gnd sg13_hv_nmos w=1u l=0.45u
 
 * WIRES
-xctail tail gnd cparasitic c=2f
-xcmirror mirror gnd cparasitic c=2f
-xccompare compare gnd cparasitic c=2f
-xchysteresis hysteresis gnd cparasitic c=1f
+xctail tail gnd cparasitic c=4f
+xcsource_ref source_ref gnd cparasitic c=3f
+xcsource_fb source_fb gnd cparasitic c=3f
+xcmirror mirror gnd cparasitic c=3f
+xccompare compare gnd cparasitic c=3f
 xcpgood pgood_hv gnd cparasitic c=3f
 xcpullsource pullsource gnd cparasitic c=1f
 xcpass_en_b pass_en_b gnd cparasitic c=1f
