@@ -31,6 +31,9 @@ STOP = 4.7e-3
 # the sequencer's buffer when the rail is lost (pgood bench, tt to ff_hot), rounded up for
 # mismatch; the asynchronous clear and the kit buffers add tens of nanoseconds.
 READY_DELAY = 16e-6
+# Before the co-simulation's start edge (2 ns) the bridge shows the sequencer's unknown outputs
+# as vlogic/2, which a kit buffer may read as high: ready is judged from here on
+READY_FROM = 1e-6
 SIGNALS = ["vin", "vout", "en", "ref_en", "pass_en", "ready", "pgood", "iout"]
 
 
@@ -127,7 +130,7 @@ def bench():
     if len(falls) < 3:
         raise MeasureError(f"ready fell {len(falls)} times in the burst, not 3 or more (dropout, rail lost, "
                            "enable low)")
-    high = np.concatenate([time[data["ready"] > half], falls])
+    high = np.concatenate([time[(data["ready"] > half) & (time >= READY_FROM)], falls[falls >= READY_FROM]])
     ready_vout_min = float(np.interp(high - READY_DELAY, time, vout).min())
     dropout_ready = crossing(time, data["ready"], half, "fall", after=DROPOUT)
     second_enable = crossing(time, data["en"], half, "rise", after=ENABLE_LOW)

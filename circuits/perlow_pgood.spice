@@ -45,8 +45,8 @@ xroff7 roff6 tail gnd rppd w=0.5u l=287.5u ; half segment
 xrhys1 source_fb tail gnd rppd w=0.5u l=287.5u ; half segment, 0.15 Mohm
 
 * HYSTERESIS
-* Shorts rhys while pgood_hv is high: trips 2.6% (rising) and 3.2% (falling) under the
-* regulated fb at tt, inside 1.12/1.184 = 94.6% and 99% with room for mismatch and corners
+* Shorts rhys while pgood_hv is high: trips 2.4% (rising) and 3.1% (falling) under the
+* regulated fb at tt, inside 1.12/1.184 = 94.6% and 99.5% with room for mismatch and corners
 xhysteresis source_fb pgood_hv tail gnd sg13_hv_nmos w=1u l=0.45u ; 20 kohm on, beside 0.15 Mohm
 
 * LOAD
