@@ -27,9 +27,9 @@ STOP = 4.7e-3
 
 # READY VALIDITY
 # ready may stand over an output under the window only for the time pgood takes to fall: the
-# comparator and down-shifter, 11.4 to 14.8 us from vout crossing the falling trip to pgood at
-# the sequencer's buffer when the rail is lost (pgood bench, tt to ff_hot), rounded up for
-# mismatch; the asynchronous clear and the kit buffers add tens of nanoseconds.
+# comparator and down-shifter, 10.8 to 15.2 us from vout crossing the falling trip to pgood at
+# the sequencer's buffer when the rail is lost (pgood bench, 10 samples at tt, ss_cold and
+# ff_hot), rounded up; the asynchronous clear and the kit buffers add tens of nanoseconds.
 READY_DELAY = 16e-6
 # Before the co-simulation's start edge (2 ns) the bridge shows the sequencer's unknown outputs
 # as vlogic/2, which a kit buffer may read as high: ready is judged from here on
