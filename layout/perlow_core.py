@@ -57,12 +57,14 @@ def hline(layer, y, x1, x2, w=0.4):
 
 
 # Every net has one Metal3 trunk; rows reach it on Metal2 buses
-TRUNK_NETS = ["vin", "gnd", "ref_en_hv", "ref_en_hvb", "fb", "gate", "vout", "vref", "pbias", "nbias",
+# pbias first, beside the rows and the vin trunk: its buses stay short
+TRUNK_NETS = ["pbias", "vin", "gnd", "ref_en_hv", "ref_en_hvb", "fb", "gate", "vout", "vref", "nbias",
               "nsource", "kick", "md", "tail", "s1", "s2", "nd"]
 PORTS = ["vin", "gnd", "ref_en_hv", "ref_en_hvb", "fb", "gate", "vout", "vref", "pbias", "nbias"]
 drops = {net: [] for net in TRUNK_NETS}      # heights where wires meet the trunk
 buses = []                                   # (net, y, x_from), finished once trunks are placed
 ring_taps = []                               # (net, x of the ring's right side) joined where a bus crosses
+bus_ends = []                                # (net, y, x of the row's right end)
 
 # TRANSISTOR ROWS
 # A row: sources and drains go down to buses under it, gates up to buses over it.
@@ -70,7 +72,7 @@ ring_taps = []                               # (net, x of the ring's right side)
 PITCH_GAP = 1.0
 
 
-def row(x0, y0, parts):
+def row(x0, y0, parts, first=()):
     sd_nets, g_nets = [], []
     for part in parts:
         if part[0] in ("ptap", "ntap"):
@@ -79,6 +81,8 @@ def row(x0, y0, parts):
             sd_nets += [part[3], part[5]]
             g_nets.append(part[4])
     sd_nets, g_nets = list(dict.fromkeys(sd_nets)), list(dict.fromkeys(g_nets))
+    sd_nets = [n for n in first if n in sd_nets] + [n for n in sd_nets if n not in first]
+    g_nets = [n for n in first if n in g_nets] + [n for n in g_nets if n not in first]
     tall = max(part[1] if part[0] in "np" else 2.0 for part in parts)
     sd_y = {net: y0 - 1.0 - i * 1.0 for i, net in enumerate(sd_nets)}
     g_y = {net: y0 + tall + 1.4 + i * 1.0 for i, net in enumerate(g_nets)}
@@ -112,6 +116,7 @@ def row(x0, y0, parts):
         left[net, yb] = min(left.get((net, yb), xs), xs)
     for (net, yb), xl in left.items():
         buses.append((net, yb, xl - 0.2))
+        bus_ends.append((net, yb, x - PITCH_GAP + 1.0))
     # thick oxide over the whole row, well ties included
     rect(TGO, x0 - 0.6, boxes.bottom - 0.3, x - PITCH_GAP + 0.6, boxes.top + 0.3)
     return pya.DBox(x0 - 1.0, min(sd_y.values()) - 0.8, x - PITCH_GAP + 1.0, max(g_y.values()) + 0.8)
@@ -246,7 +251,7 @@ for parts in [diode_row, misc_row, ota_row, *k_rows[::-1]]:
 # pMOS row over both, in its own well with a tie ring
 y = max(y, lo.top + 1.5)
 y0 = y + 3.0 + sd_count(p_row)
-pbox = row(2.0, y0, p_row)
+pbox = row(2.0, y0, p_row, first=("pbias", "vin"))
 tie_ring(pbox.enlarged(1.0, 1.0), None, "vin")
 rect(NWELL, pbox.left - 2.5, pbox.bottom - 2.5, pbox.right + 2.5, pbox.top + 2.5)
 extent += pbox.enlarged(2.5, 2.5)
@@ -264,6 +269,28 @@ for net, yb, xl in buses:
     for tie_net, xr in ring_taps:
         if tie_net == net and xl < xr:
             via(V1, M1, M2, xr, yb)
+
+# PBIAS SHIELD
+# pbias must follow vin, so Metal1 tied to vin lies under its buses outside the rows
+# and under its trunk: their capacitance goes to vin instead of the substrate
+x_end = sub.right - 0.3                      # clear of the substrate ring
+spine = sub.right - 1.0
+p_vin = [yb for net, yb, xe in bus_ends if net == "vin" and yb > pbox.bottom]
+for net, yb, xe in bus_ends:
+    if net != "pbias":
+        continue
+    if yb > pbox.bottom:
+        # pMOS row: pbias beside a vin bus, one plate under both
+        yv = min(p_vin, key=lambda v: abs(v - yb))
+        rect(M1, pbox.right + 1.8, min(yb, yv) - 0.3, x_end, max(yb, yv) + 0.3)
+        for xv in (pbox.right + 2.5, x_end - 1.5):
+            via(V1, M1, M2, xv, yv)
+    else:
+        # nMOS rows: a strip, joined to the pMOS row's plate by a spine
+        rect(M1, xe, yb - 0.4, x_end, yb + 0.4)
+p_low = min(yb for net, yb, xe in bus_ends if net == "pbias")
+p_sd = min(yb for net, yb, xe in bus_ends if net == "pbias" and yb > pbox.bottom)
+vline(M1, spine, p_low, p_sd, w=0.4)
 
 # CAPACITORS
 # Miller cap, start-up kick cap and pbias supply-coupling cap; each plate reaches the
@@ -284,6 +311,12 @@ def cap(x, y, size, top_net, bottom_net):
         hline(M4, ys, x_trunk[net] - 0.3, xs + 0.3, w=0.6)
         via(V3, M3, M4, x_trunk[net], ys, pad=0.3)
         drops[net].append(ys)
+    if top_net == "vin" and bottom_net == "pbias":
+        # vin under the pbias plate too, joined to the top plate's Metal4
+        rect(M4, x - 2.0, y - 1.2, x + size + 1.2, y + size + 1.2)
+        rect(M4, x - 3.6, ty - 0.3, x - 2.0, ty + 0.3)
+        # and Metal1 under the pbias Metal4 run, joining the trunk's plate
+        rect(M1, x_trunk[bottom_net], y + 1.4, x - 2.0, y + 2.6)
 
 
 cap_y = pbox.top - 58.0
@@ -303,6 +336,12 @@ for net in TRUNK_NETS:
         rect(M3_PIN, xt - 0.3, y2 - 1.0, xt + 0.3, y2)
         top.shapes(ly.layer(*M3_TEXT)).insert(pya.DText(net, pya.DTrans(xt, y2 - 0.5)))
     rect(M3, xt - 0.3, y1, xt + 0.3, y2)
+    if net == "pbias":
+        # shield plate, tied to every vin bus crossing it
+        rect(M1, xt - 1.0, y1, xt + 1.0, y2)
+        for vnet, yb, xl in buses:
+            if vnet == "vin":
+                via(V1, M1, M2, xt, yb)
 
 os.makedirs(os.path.dirname(os.path.abspath(OUT)), exist_ok=True)
 options = pya.SaveLayoutOptions()
