@@ -72,7 +72,7 @@ bus_ends = []                                # (net, y, x of the row's right end
 PITCH_GAP = 1.0
 
 
-def row(x0, y0, parts, first=()):
+def row(x0, y0, parts, first=(), shield=None):
     sd_nets, g_nets = [], []
     for part in parts:
         if part[0] in ("ptap", "ntap"):
@@ -83,6 +83,8 @@ def row(x0, y0, parts, first=()):
     sd_nets, g_nets = list(dict.fromkeys(sd_nets)), list(dict.fromkeys(g_nets))
     sd_nets = [n for n in first if n in sd_nets] + [n for n in sd_nets if n not in first]
     g_nets = [n for n in first if n in g_nets] + [n for n in g_nets if n not in first]
+    if shield in sd_nets:
+        sd_nets = [n for n in sd_nets if n != shield] + [shield]
     tall = max(part[1] if part[0] in "np" else 2.0 for part in parts)
     sd_y = {net: y0 - 1.0 - i * 1.0 for i, net in enumerate(sd_nets)}
     g_y = {net: y0 + tall + 1.4 + i * 1.0 for i, net in enumerate(g_nets)}
@@ -117,6 +119,14 @@ def row(x0, y0, parts, first=()):
     for (net, yb), xl in left.items():
         buses.append((net, yb, xl - 0.2))
         bus_ends.append((net, yb, x - PITCH_GAP + 1.0))
+    if shield in sd_y:
+        # the shield net's bus is last: a Metal1 comb under it, between its own stubs,
+        # on a rail below that joins the strip beyond the row
+        yb, xe = sd_y[shield], x - PITCH_GAP + 1.0
+        xs = sorted(st[1] for st in stubs if st[0] == shield and st[3] == yb)
+        rect(M1, xs[0], yb - 0.9, xe, yb - 0.5)
+        for xa, xb in zip(xs, xs[1:] + [xe + 0.4]):
+            rect(M1, xa + 0.4, yb - 0.9, xb - 0.4, yb + 0.3)
     # thick oxide over the whole row, well ties included
     rect(TGO, x0 - 0.6, boxes.bottom - 0.3, x - PITCH_GAP + 0.6, boxes.top + 0.3)
     return pya.DBox(x0 - 1.0, min(sd_y.values()) - 0.8, x - PITCH_GAP + 1.0, max(g_y.values()) + 0.8)
@@ -243,7 +253,7 @@ extent += hi
 y = hi.top + 2.0
 for parts in [diode_row, misc_row, ota_row, *k_rows[::-1]]:
     y0 = y + 1.0 + sd_count(parts)
-    box = row(x1, y0, parts)
+    box = row(x1, y0, parts, shield="pbias")
     extent += box
     y = box.top + 1.5
     if parts is diode_row:
@@ -282,12 +292,12 @@ for net, yb, xe in bus_ends:
     if yb > pbox.bottom:
         # pMOS row: pbias beside a vin bus, one plate under both
         yv = min(p_vin, key=lambda v: abs(v - yb))
-        rect(M1, pbox.right + 1.8, min(yb, yv) - 0.3, x_end, max(yb, yv) + 0.3)
+        rect(M1, pbox.right + 1.8, min(yb, yv) - 0.8, x_end, max(yb, yv) + 0.8)
         for xv in (pbox.right + 2.5, x_end - 1.5):
             via(V1, M1, M2, xv, yv)
     else:
         # nMOS rows: a strip, joined to the pMOS row's plate by a spine
-        rect(M1, xe, yb - 0.4, x_end, yb + 0.4)
+        rect(M1, xe, yb - 1.4, x_end, yb + 0.4)
 p_low = min(yb for net, yb, xe in bus_ends if net == "pbias")
 p_sd = min(yb for net, yb, xe in bus_ends if net == "pbias" and yb > pbox.bottom)
 vline(M1, spine, p_low, p_sd, w=0.4)
@@ -337,8 +347,12 @@ for net in TRUNK_NETS:
         top.shapes(ly.layer(*M3_TEXT)).insert(pya.DText(net, pya.DTrans(xt, y2 - 0.5)))
     rect(M3, xt - 0.3, y1, xt + 0.3, y2)
     if net == "pbias":
-        # shield plate, tied to every vin bus crossing it
-        rect(M1, xt - 1.0, y1, xt + 1.0, y2)
+        # shield plate, tied to every vin bus crossing it; narrow under nbias
+        rect(M1, xt - 0.4, y1, xt + 0.4, y2)
+        cuts = sorted(yb for bnet, yb, xl in buses if bnet == "nbias" and y1 < yb < y2)
+        for ya, yc in zip([y1 - 0.6] + cuts, cuts + [y2 + 0.6]):
+            if yc - ya > 1.6:
+                rect(M1, xt - 1.0, ya + 0.6, xt + 1.0, yc - 0.6)
         for vnet, yb, xl in buses:
             if vnet == "vin":
                 via(V1, M1, M2, xt, yb)
