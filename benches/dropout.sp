@@ -2,6 +2,7 @@ Perlow dropout at 20 uA
 .include circuits/perlow_core.spice
 .include circuits/perlow.spice
 .include benches/fixture.inc
+.option klu
 .param iload=20u
 
 * SUPPLY AND LOGIC

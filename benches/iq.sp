@@ -2,6 +2,7 @@ Perlow quiescent current at 10 uA
 .include circuits/perlow_core.spice
 .include circuits/perlow.spice
 .include benches/fixture.inc
+.option klu
 .param iload=10u
 
 * SUPPLY AND LOGIC

@@ -2,6 +2,7 @@ Perlow load step, 1 to 5 uA with a 10 us edge
 .include circuits/perlow_core.spice
 .include circuits/perlow.spice
 .include benches/fixture.inc
+.option klu
 
 * SUPPLY AND LOGIC
 vsource src 0 {vdd}

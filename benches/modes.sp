@@ -2,6 +2,7 @@ Perlow mode changes and rail events
 .include circuits/perlow_core.spice
 .include circuits/perlow.spice
 .include benches/fixture.inc
+.option klu
 .param source0=0 source1={vdd} source2={vdd} source3={vdd} tsource1=10u rise1=1u tsource2=1 rise2=1u tsource3=2
 .param logic0={vlogic} tlogic=1
 .param ref1=0 ref2=1 ref3=1 pass1=0 pass2=1 pass3=1

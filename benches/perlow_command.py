@@ -46,7 +46,10 @@ def drawn(env, cell):
 
 
 def deck_head(env, title):
-    """Title, models, the sample's cells and the levels above them."""
+    """Title, models, the sample's cells and the levels above them, solved by KLU.
+
+    The extracted core's coupling capacitors make the default sparse solver four times slower in
+    a transient; KLU is kept out of .noise decks, where it breaks the analysis."""
     core = [] if drawn(env, "perlow_core") else [f".include {ROOT}/circuits/perlow_core.spice"]
     return "\n".join([
         title,
@@ -55,6 +58,7 @@ def deck_head(env, title):
         *core,
         f".include {ROOT}/circuits/perlow.spice",
         f".include {ROOT}/benches/fixture.inc",
+        ".option klu",
         "",
     ])
 

@@ -2,6 +2,7 @@ Perlow power-good thresholds and delay
 .include circuits/perlow_core.spice
 .include circuits/perlow.spice
 .include benches/fixture.inc
+.option klu
 .param iload=1u
 .csparam vlogic_level={vlogic}
 

@@ -83,6 +83,7 @@ def bench(deck):
 
     # warm-up from power-down
     warm = CONTROL.sub(f".control\n{WARM_UP}\nset filetype=ascii\nwrite warm.raw\n.endc", text)
+    warm = warm.replace(".control", ".option klu\n.control", 1)   # a transient; see deck_head
     warm = NODESET_LINE.sub("", warm).replace(ENABLE_START, ".param enable_start=0")
     run_ngspice(warm, "warm", env["folder"])
     voltages = read_ascii_raw(env["folder"] / "warm.raw")

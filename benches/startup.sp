@@ -1,6 +1,7 @@
 Perlow reference start-up from all nodes at 0 V
 .include circuits/perlow_core.spice
 .include benches/fixture.inc
+.option klu
 .param tramp=1u tenable=0
 
 * SUPPLY AND LOGIC

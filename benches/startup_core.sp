@@ -4,6 +4,7 @@ Perlow reference start-up from all nodes at 0 V, on the drawn core
 .include circuits/perlow_pgood.spice
 .include circuits/perlow_ls_up.spice
 .include benches/fixture.inc
+.option klu
 .param tramp=1u tenable=0
 
 * SUPPLY AND LOGIC
