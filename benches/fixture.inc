@@ -1,5 +1,6 @@
 * Transient decks add .option klu after this file: the extracted core's coupling capacitors make
-* the default sparse solver four times slower. .noise decks keep it, since KLU breaks .noise.
+* the default sparse solver four times slower. .noise decks keep the sparse solver, since KLU
+* breaks .noise.
 
 * SUPPLY
 * The chip's storage capacitor behind the rectifier's source resistance; both are off-chip parts.
