@@ -15,18 +15,20 @@ xclamp gate gate vout vin sg13_hv_pmos w=0.5u l=1u
 
 * SLEW BOOST
 * One weak-inversion pair on fb and vref with a current-mode dead zone on each side: a side's
-* diode carries only what its branch draws beyond 0.6 of the tail, which it reaches 14 mV (about
-* 18 mV at vout) away from balance. Inside that band it passes nothing, so the small-signal
-* loop is the OTA's alone; beyond it the gate current grows with the error, up to 16 x 0.4 x
-* 60 nA. The up side lifts the gate when vout is high, the down side pulls it when vout is low.
+* diode carries only what its branch draws beyond 0.65 of the tail, which it reaches 22 mV
+* (about 27 mV at vout) away from balance. Inside that band it passes nothing, so the
+* small-signal loop is the OTA's alone; beyond it the gate current grows with the error, up to
+* 16 x 0.35 x 60 nA. The up side lifts the gate when vout is high, the down side pulls it when
+* vout is low. At a 0.6 dead zone the band's edge sat 4 mV from the loop's settled error at
+* 1 uA, and the loop ran into a 25 kHz limit cycle through the boost.
 xbtail btail nbias gnd gnd sg13_hv_nmos w=4u l=4u m=3      ; 60 nA
 xbfb bup fb btail gnd sg13_hv_nmos w=4u l=2u
 xbref bdown vref btail gnd sg13_hv_nmos w=4u l=2u
 xbupd bup bup vin vin sg13_hv_pmos w=1u l=2u
-xbupz bup pbias vin vin sg13_hv_pmos w=7.2u l=4u            ; 36 nA, the dead zone
+xbupz bup pbias vin vin sg13_hv_pmos w=7.8u l=4u            ; 39 nA, the dead zone
 xbupo gate bup vin vin sg13_hv_pmos w=1u l=0.5u m=4         ; about 16 x the diode
 xbdnd bdown bdown vin vin sg13_hv_pmos w=1u l=2u
-xbdnz bdown pbias vin vin sg13_hv_pmos w=7.2u l=4u          ; 36 nA, the dead zone
+xbdnz bdown pbias vin vin sg13_hv_pmos w=7.8u l=4u          ; 39 nA, the dead zone
 xbdnm bsink bdown vin vin sg13_hv_pmos w=1u l=2u
 xbsinkd bsink bsink gnd gnd sg13_hv_nmos w=1u l=2u
 xbsinko gate bsink gnd gnd sg13_hv_nmos w=1u l=0.5u m=4     ; about 16 x the diode
@@ -35,15 +37,16 @@ xbsinko gate bsink gnd gnd sg13_hv_nmos w=1u l=0.5u m=4     ; about 16 x the dio
 * When vin moves, the gate must follow it at Cc dvin/dt (70 nA at the bench's 14 mV/us), which
 * the loop gives only at a large error. Two capacitors sense the slope and mirrors return
 * 8 x 0.54 pF, about 85% of Cc, to the gate: a rising vin is held by xffcu against the up
-* diode, a falling vin pulls vfall down under a common-gate device. Each side idles at 1 nA
-* so that it answers within a few microseconds.
+* diode, a falling vin pulls vfall down under a common-gate device. Each side idles at 0.6 nA
+* so that it answers within a few microseconds. The two outputs' idle currents differ with
+* their drain voltages, by about 3 nA, which the OTA holds at about 10 mV of error at fb.
 xffcu vup gnd cap_cmim w=19u l=19u                         ; 0.54 pF
 xffud vup vup vin vin sg13_hv_pmos w=1u l=2u
-xffus vup nbias gnd gnd sg13_hv_nmos w=0.5u l=10u          ; 1 nA idle
+xffus vup nbias gnd gnd sg13_hv_nmos w=0.3u l=10u          ; 0.6 nA idle
 xffuo gate vup vin vin sg13_hv_pmos w=1u l=2u m=8
 xffcd vin vfall cap_cmim w=19u l=19u                       ; 0.54 pF
 xffcg fall nbias vfall gnd sg13_hv_nmos w=4u l=4u          ; vfall idles near 0.1 V
-xffds vfall nbias gnd gnd sg13_hv_nmos w=0.5u l=10u        ; 1 nA idle
+xffds vfall nbias gnd gnd sg13_hv_nmos w=0.3u l=10u        ; 0.6 nA idle
 xfffd fall fall vin vin sg13_hv_pmos w=1u l=2u
 xfffm fsink fall vin vin sg13_hv_pmos w=1u l=2u
 xffsd fsink fsink gnd gnd sg13_hv_nmos w=1u l=2u

@@ -93,3 +93,59 @@ time 0 never gives the flops an edge, and an unknown synchronised en took the se
 the co-simulation fragment ORs a 1 ns pulse into rst_n, the edge a held reset has in silicon.
 The shim also reported time reversals at output edges with the default 1 ns delay; a 10 ns
 delay removed them.
+
+## Reference dip on the extracted core when the input falls
+With the drawn core in place of the schematic, the input falling from 3.0 to 1.6 V at 10 uA
+dipped vout by 66 mV at tt and 78 mV at ss_cold (development runs of the events deck at code 8,
+schematic neighbours), against 35 and 50 mV with the schematic core. vref itself fell by 28 to
+34 mV, against 13 mV. Cause: pbias, the gate of every pMOS mirror, must follow vin, and its
+wiring put 96 fF on nets that do not (nbias, vref, nsource, md, kick) and 20 fF on gnd; in a
+14 mV/us ramp the diode supplies that charge out of its own current, every mirror's current dips
+by about 10% and vref with it. Fix kept: pbias is routed beside vin and over vin-tied Metal1,
+which moves its wiring capacitance to vin (40 fF to other nets, 16 fF to gnd, 89 fF to vin).
+Tried and dropped: copying the feedforward's currents into pbias from `perlow_pass`; at 1:1 the
+idle currents did not cancel, vout moved by 21 mV before any event, and at 2:1 the reference
+collapsed.
+
+## Slow simulations of the extracted core
+A transient of the macro with the extracted core took 4.2 times the schematic's CPU time for the
+same number of time points; replacing its 116 resistor segments by ideal resistors saved only
+20%. The cost is the sparse solver on a matrix filled by 1160 coupling capacitors. Fix: the
+transient decks set `.option klu`, which brought the ratio to 1.7. The .noise deck keeps the
+default solver.
+
+## vref bench left the regulating state over temperature
+Once the core's wire loads were removed, the vref bench's DC sweep from 0 to 70 C read 13928
+ppm/K at tt. Cause: the sweep started at 0 C from nodesets taken at the corner's temperature and
+settled in another state. Fix: the sweeps leave the corner's own temperature in both directions
+a degree at a time, so each point starts from its neighbour.
+
+## Trim search cost
+The first trim bench stepped through all 16 codes and woke the macro four times, 141 of CI's
+215 core-minutes. Now the search is successive approximation (code 8, one trial a lower bit,
+the result's neighbour), the 27 C check continues the search's transient, and each input step
+overdrives the source for one to two storage time constants so vin arrives within 200 us. A
+1 us maximum step stopped 2 of 18 runs with 'timestep too small' after a resumed transient and
+2 us stopped one at a load edge, so the step stays at 0.5 us. Against much longer settling
+intervals every check point moved by at most 0.4 mV and no code changed (sample 1 at each
+corner). DR-7's figure compares the search's vref with a last short transient of its own, since
+the 27 C check no longer starts one.
+
+## Power-good thresholds and ready
+- ready stayed high for 122 to 153 us after pgood fell, because the sequencer filtered both
+  edges. pgood low now clears its synchroniser, the good-sample count and ready at once
+  (rst_n & pgood); release still passes the synchroniser and three high samples.
+- A width-ratio offset set pgood's trips in the first cut. Its size follows n UT, so the trips
+  moved from 0.83 to 1.33 times their typical distance over the corners, and the falling trip
+  at ff_hot sat 0.4% above the 1.12 V equivalent. Fix: an equal pair with its offsets from rppd
+  source resistors (6.5 segments of iref's R on the vref side; half a segment on the fb side,
+  shorted while pgood is high, for the hysteresis).
+- A resistor of 13 half segments stopped the pgood bench at ff_hot sample 5 with 'timestep too
+  small' inside it. Whole segments fixed it.
+- The pgood bench first lowered the input over 100 us; at ff_hot vout dipped through the falling
+  trip in that fall. It now sags over 300 us and takes each trip from the last crossing.
+- The ready row first read 0 V at ss_cold: before the co-simulation's start edge the bridge
+  shows ready as vlogic/2, which the kit buffer passed as 0.595 V. ready is judged from 1 us on.
+- Open: with the falling trip near 97% of the output, the 10 to 20 uA load step at ss_cold dips
+  vout to 1.174 V, under the trip, and ready falls for about 167 us while vout stays inside the
+  window.
