@@ -117,6 +117,13 @@ def bench():
     settled = settle_time(time[time < STEP_UP], vout[time < STEP_UP], enable_at, final=final, tol=0.02)
     wake_us = settled * 1e6
 
+    # its parts: en through the synchroniser, the reference count, the gate slewing from vin to
+    # conduction, the output slewing to 98% and the rest of its settling
+    ref_en_at = crossing(time, data["ref_en"], half, "rise", after=enable_at)
+    pass_en_at = crossing(time, data["pass_en"], half, "rise", after=ref_en_at)
+    moving = crossing(time, vout, 0.02 * final, "rise", after=pass_en_at)
+    near = crossing(time, vout, 0.98 * final, "rise", after=moving)
+
     # ready may only rise over an output inside the window
     rises = crossings(time, data["ready"], half, "rise")
     if len(rises) < 4:
@@ -139,6 +146,11 @@ def bench():
     report({
         "vout_v": final,
         "wake_us": wake_us,
+        "wake_sync_us": (ref_en_at - enable_at) * 1e6,
+        "wake_reference_us": (pass_en_at - ref_en_at) * 1e6,
+        "wake_gate_us": (moving - pass_en_at) * 1e6,
+        "wake_output_us": (near - moving) * 1e6,
+        "wake_settle_us": wake_us - (near - enable_at) * 1e6,
         "vout_peak_v": peak(time, vout, time[0], time[-1], "max")[1],
         "vout_min_v": peak(time, vout, time[0], time[-1], "min")[1],
         "code": code,
