@@ -36,17 +36,32 @@ and the degenerated pair gives that only at about 200 mV of error at fb. A relea
 pass device's Vsg to fall by 155 mV at tt (moderate inversion at 20 uA), and Cc carries the gate
 with vout until the OTA moves it.
 
-Attempts on row line_burst_peak (the first is the first cut's 40 nA pull-up, kept above in the
-review table) and on the new rows line_fall_dip and load_release_rise:
-- Attempt 1 of line_burst_peak: an overshoot comparator adding 40 nA of gate pull-up. 1.327 V
-  from 1.6 V and 1.539 V from 1.15 V at tt, 1.639 V at ss_cold (modes bench, code 8). Larger
-  fixed pull-ups (200 nA) threw the gate past its mark and vout dipped to 1.058 V; a 3 to 8 pF
-  capacitor from vin to the gate gave 1.287 to 1.483 V; a comparator-driven shunt on vout
-  chattered down to 0.87 V.
-- Attempt 2 of line_burst_peak, attempt 1 of the two new rows (kept, with the results in the
-  README's table): a slew boost, an input-slope feedforward and an anti-windup clamp in
-  `perlow_pass`, the OTA unchanged. Development runs of the events deck at code 8, which led to
-  it, are summarised below because each variant failed in its own way.
+Attempts, with their figures from `signoff sim signoff/perlow.toml events --corner C` (trimmed
+code; fall dip, release rise, burst peak, burst low at tt / ss_cold / ff_hot):
+1. line_burst_peak, attempt 1 (first cut): an overshoot comparator adding 40 nA of gate
+   pull-up. 1.327 V from 1.6 V and 1.539 V from 1.15 V at tt, 1.639 V at ss_cold (modes bench,
+   code 8). Larger fixed pull-ups (200 nA) threw the gate past its mark and vout dipped to
+   1.058 V; a 3 to 8 pF capacitor from vin to the gate gave 1.287 to 1.483 V; a
+   comparator-driven shunt on vout chattered down to 0.87 V.
+2. line_burst_peak attempt 2, line_fall_dip and load_release_rise attempt 1: a slew boost, an
+   input-slope feedforward and an anti-windup clamp in `perlow_pass`, the OTA unchanged, on the
+   schematic core: 26.6 / 43.2 / 50.9 mV, 41.0 / 46.2 / 36.7 mV, 1.271 / 1.300 / 1.260 V,
+   1.135 / 1.146 / 1.131 V. Every row met but line_burst_peak at ss_cold, where the burst from
+   the sagged rail is the worst case. On the extracted core the same circuit gave 66.1 mV,
+   38.1 mV and 1.298 V at tt: the reference dips while vin falls (see 'Reference dip on the
+   extracted core' below).
+3. line_burst_peak attempt 3: the clamp 20 times wider (10/0.5 um), to hold the sagged rail's
+   gate closer to its working point. Extracted core: 66.1 / 77.9 / 65.8 mV, 38.1 / 41.4 /
+   36.1 mV, 1.287 / 1.317 / 1.267 V, 1.121 / 1.118 / 1.122 V. The wide clamp conducts while a
+   falling input pulls the gate down at 1.6 V, so the dips grew and the burst from the sagged
+   rail was no lower; it was dropped.
+4. line_fall_dip attempt 2: the feedforward raised from 70% to 85% of Cc (0.54 pF). Development
+   runs of the events deck's first fall at code 8 on the extracted core: 58.8 / 78.5 / 57.6 mV.
+   Kept. 95% (0.66 pF) over-compensated and rang: 68.7 mV at tt.
+5. line_fall_dip attempt 3: pbias's wiring shielded with vin (see 'Reference dip on the
+   extracted core' below), with the boost's dead zone widened to 0.65 of its tail and the
+   feedforward's idle lowered to 0.6 nA, which the limit cycle below required. Figures in the
+   README's table, from the CI run.
 
 Variants on the way, each a development run of the events deck at code 8 (fall dip at 10 uA,
 release rise, burst peak from 1.6 V), not kept:
@@ -69,7 +84,15 @@ release rise, burst peak from 1.6 V), not kept:
   output mirror, which removes the idle output, slowed it the same way (dip 66 to 70 mV).
 - After a rise the falling side's sensing node is left near 0.75 V and recovers over 500 us;
   its missing idle current leaves a net gate pull-up that holds the boost near its threshold.
-  Its size is kept to 8 x 1 nA, inside what the OTA covers before the boost acts.
+- With the boost's dead zone at 0.6 of its tail and the feedforward idling at 1 nA a side, the
+  extracted regulator at tt, 2.3 V and 1 uA ran into a 25 kHz, 12 mV limit cycle with no event
+  at all: the two feedforward outputs' idle currents differ with their drain voltages (the
+  nMOS output sits at the gate, near vin - 0.6 V), the OTA holds the difference at about -11 mV
+  at fb, next to the boost's -14 mV edge, and the boost's gain makes the loop unstable there.
+  It also stretched trim runs to over 15 CPU minutes and stopped one with 'timestep too small'.
+  Fix: the dead zone at 0.65 of the tail (22 mV) and the feedforward at 0.6 nA a side; the
+  static error stays near -10 mV, and settled development runs at 2.3 V and 1 uA (nominal, tt,
+  ss_cold and ff_hot) showed under 1 mV peak-to-peak.
 
 ## Divider pole below the loop budget
 The feedback tap's pole fell to 51-77 kHz at codes 8 and 15 (tt, ss_cold), under the plan's
