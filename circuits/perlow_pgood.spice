@@ -87,4 +87,10 @@ xcpgood pgood_hv gnd cparasitic c=3f
 xcpullsource pullsource gnd cparasitic c=1f
 xcpass_en_b pass_en_b gnd cparasitic c=1f
 xcbias_ok_b bias_ok_b gnd cparasitic c=1f
+xcroff1 roff1 gnd cparasitic c=2f ; every node between rppd segments carries its wire, or the
+xcroff2 roff2 gnd cparasitic c=2f ; transient stopped at the enable edge inside a segment
+xcroff3 roff3 gnd cparasitic c=2f
+xcroff4 roff4 gnd cparasitic c=2f
+xcroff5 roff5 gnd cparasitic c=2f
+xcroff6 roff6 gnd cparasitic c=2f
 .ends
