@@ -1,4 +1,4 @@
-from perlow_command import deck_head, environment, main, printed_values, report, run_ngspice, search_control, trim_bench
+from perlow_command import chosen_code, deck_head, environment, held_code, main, printed_values, report, run_ngspice
 
 # EVENT TIMING
 # Each excursion is judged against the mean over the 50 us before its event.
@@ -17,15 +17,7 @@ BEFORE = 50e-6
 FIGURES = ["fall_dip10_mv", "fall_dip20_mv", "fall_dip_mv", "release_rise_mv", "vout_line_peak_v", "vout_line_min_v"]
 
 
-def trim_deck(env):
-    return trim_bench(env, check=False) + ".control\n" + search_control() + ".endc\n.end\n"
-
-
 def events_deck(env, code):
-    bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
-    trims = "\n".join(f"vbit{bit} bit{bit} 0 {'{vlogic}' if value else 0}\n"
-                      f"xdt{bit} bit{bit} trim{bit} vlogic 0 bench_drive"
-                      for bit, value in zip((3, 2, 1, 0), bits))
     levels = [(FALL_10, 1.6), (RISE_20, 3.0), (FALL_20, 1.6), (BACK_TO_VDD, "{vdd}"), (FALL_1, 1.6),
               (BURST, 3.0), (SAG, 1.15), (BURST_FROM_SAG, 3.0)]
     points = ["0 3.0"]
@@ -54,7 +46,7 @@ venable enable 0 PWL(0 0 10u 0 10.02u {{vlogic}})
 xdref enable ref_en vlogic 0 bench_drive
 xdpass enable pass_en vlogic 0 bench_drive
 xpgload pgood pgood_buffered vlogic 0 bench_drive
-{trims}
+{held_code(code)}
 
 * MACRO AND LOAD
 xdut vin vout 0 vlogic ref_en pass_en trim3 trim2 trim1 trim0 pgood perlow
@@ -97,8 +89,7 @@ print fall_dip10_mv fall_dip20_mv fall_dip_mv release_rise_mv vout_line_peak_v v
 
 def bench():
     env = environment()
-    text = run_ngspice(trim_deck(env), "trim", env["folder"])
-    code = int(round(printed_values(text, ["chosen"])["chosen"]))
+    code = chosen_code(env)
     text = run_ngspice(events_deck(env, code), "events", env["folder"])
     figures = printed_values(text, FIGURES)
     figures["code"] = code

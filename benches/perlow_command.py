@@ -286,6 +286,19 @@ def check_control():
     return "\n".join(lines) + "\n"
 
 
+def chosen_code(env):
+    """The trim search alone, run as the trim bench runs it: the code nearest 1.2 V at 27 C and 2.3 V."""
+    deck = trim_bench(env, check=False) + ".control\n" + search_control() + ".endc\n.end\n"
+    text = run_ngspice(deck, "trim", env["folder"])
+    return int(round(printed_values(text, ["chosen"])["chosen"]))
+
+
+def held_code(code):
+    """Trim pins held at code through kit buffers on vlogic."""
+    return "\n".join(f"vbit{bit} bit{bit} 0 {'{vlogic}' if (code >> bit) & 1 else 0}\n"
+                     f"xdt{bit} bit{bit} trim{bit} vlogic 0 bench_drive" for bit in (3, 2, 1, 0))
+
+
 def run_ngspice(deck, name, folder):
     """Write and run one deck; return its log, or raise on any error line."""
     deck_path = folder / f"{name}.sp"

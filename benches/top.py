@@ -4,8 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from perlow_command import (ROOT, deck_head, environment, main, printed_values, report, run_ngspice,
-                            search_control, trim_bench)
+from perlow_command import ROOT, chosen_code, deck_head, environment, held_code, main, report, run_ngspice
 from measure import MeasureError, average, crossing, crossings, peak, read_wrdata, settle_time
 
 # BURST TIMING
@@ -52,16 +51,8 @@ def cosim_block():
     return text.replace("$ROOT/build/rtl/perlow_seq.vvp", str(vvp))
 
 
-def trim_deck(env):
-    return trim_bench(env, check=False) + ".control\n" + search_control() + ".endc\n.end\n"
-
-
 def burst_deck(env, code):
-    bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     level = "{vlogic}"
-    trims = "\n".join(f"vbit{bit} bit{bit} 0 {level if value else 0}\n"
-                      f"xdt{bit} bit{bit} trim{bit} vlogic 0 bench_drive"
-                      for bit, value in zip((3, 2, 1, 0), bits))
     period = 1 / 32768
     rail = (f"PWL(0 0 {RAIL_UP} 0 {RAIL_UP + 10e-6} {{vdd}} {DROPOUT} {{vdd}} {DROPOUT + 1e-6} 0 "
             f"{DROPOUT_END} 0 {DROPOUT_END + 1e-6} {{vdd}} {RAIL_LOST} {{vdd}} {RAIL_LOST + 1e-6} 0 "
@@ -82,7 +73,7 @@ vreset reset_source 0 PWL(0 0 5u 0 5.1u {level})
 xdreset reset_source rst_n vlogic 0 bench_drive
 venable enable_source 0 {enable}
 xdenable enable_source en vlogic 0 bench_drive
-{trims}
+{held_code(code)}
 
 * SEQUENCER AND MACRO
 xseq clk rst_n en pgood ref_en pass_en ready vlogic 0 perlow_seq_cosim
@@ -104,8 +95,7 @@ wrdata burst.txt v(vin) v(vout) v(en) v(ref_en) v(pass_en) v(ready) v(pgood) iou
 
 def bench():
     env = environment()
-    text = run_ngspice(trim_deck(env), "trim", env["folder"])
-    code = int(round(printed_values(text, ["chosen"])["chosen"]))
+    code = chosen_code(env)
     run_ngspice(burst_deck(env, code), "burst", env["folder"])
     data = read_wrdata(env["folder"] / "burst.txt", SIGNALS)
     time, vout = data["time"], data["vout"]
