@@ -26,7 +26,7 @@ xpg vref vref nbias pbias 0 bias_ok pgood_hv vin 0 perlow_pgood
 
 .control
 let extremes = vector(4)
-let at27 = vector(1)
+let at27 = vector(2)
 dc temp $&corner_temp 70 1
 if corner_temp <= 27
   meas dc vref27 find v(vref) at=27

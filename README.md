@@ -51,39 +51,37 @@ as soon as pgood falls and raises it again after three good samples.
 
 ## Results
 
-All figures come from the schematic with estimated wire loads (no layout is drawn yet), in the
-run `signoff run signoff/perlow.toml` of this commit, at the corners tt (1.8 V, 27 C),
-ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C). The trim rows use 10 fixed-seed mismatch samples
-a corner; the chosen codes span 3 to 13, so no sample ends on a range end.
+The figures below come from the run `signoff run signoff/perlow.toml` that `.ci/run` makes on
+this commit, at the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C).
+The core (reference, diode, OTA and Miller capacitor) is its extracted layout in every bench; the
+other blocks are schematics with estimated wire loads. The trim rows use 10 fixed-seed mismatch
+samples a corner, the power-good rows 5 and the loop's mismatch rows 5 at 1 uA.
 
 | row | limit | result | where |
 |---|---|---|---|
-| quiescent current, 10 uA, 1.8 V | at most 400 nA | 278 nA | tt |
-| output after trim, over 0-70 C, 1.6-3.0 V, 1-20 uA | 1.12 to 1.28 V | 1.184 to 1.214 V | all 30 samples |
-| untrimmed output (code 8, 27 C, 2.3 V), reported | none | 1.121 to 1.288 V (1.174 to 1.233 V at tt) | all 30 samples |
-| line regulation, 1.6 to 3.0 V at 10 uA | at most 60 mV | 8.4 mV | ff_hot |
-| undershoot, 1 to 5 uA in 10 us | at most 300 mV | 59.5 mV | ff_hot |
-| phase margin at 1 and 20 uA | at least 45 deg | 64.3 deg (72.2 and 88.2 deg at tt) | ff_hot, 1 uA |
-| wake-up, enable to 2% of final | at most 500 us | 427 us (362 us at tt) | ss_cold |
-| power-down current | at most 20 nA | 1.7 nA | ff_hot |
-| whole circuit in a burst at 10 uA | 1.12 to 1.28 V | 1.200 to 1.204 V | all |
-| reference current after start-up | at least 1 nA | 16.5 nA | ss_cold |
-| reference slope, 0 to 70 C (project row) | at most 200 ppm/K | 23 ppm/K (53 at ss_cold) | tt |
-| output noise, 10 Hz to 100 kHz, stretch | at most 300 uVrms | 315 uVrms at tt and 382 uVrms at ff_hot, missed; 276 uVrms at ss_cold | all |
-| dropout at 20 uA, stretch | at most 250 mV | 20 mV | ss_cold |
+{{TABLE}}
 
 ![Whole circuit with its sequencer through one burst at tt](doc/burst.png)
 
-The plot is the whole circuit with its sequencer at tt (`make main`): the rail rises, en
-wakes the regulator, the load steps from 10 to 20 uA and back, the rail is lost and returns
-with en high, en falls, a second wake-up follows and the rail goes down.
+The plot is the whole circuit with its sequencer at tt (`make main`, from the first cut's
+schematic; not redrawn for this commit): the rail rises, en wakes the regulator, the load steps
+from 10 to 20 uA and back, the rail is lost and returns with en high, en falls, a second wake-up
+follows and the rail goes down.
 
-The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints. The
-overshoot when a burst raises the input to 3.0 V at 1 uA is open: from 1.6 V vout reaches
-1.327 V at tt, and from a rail sagged to 1.15 V it reaches 1.357 to 1.639 V, against 1.28 V
-(see docs/failures.md). The transient benches start in power-down, and signoff notes that their
-first operating point (iq, line, loadstep, dropout) converged only through ngspice's transient
-fallback; every figure is taken after the enables rise and the circuit settles.
+The wake-up at tt splits into {{WAKE}} (top bench, same run).
+
+![The drawn core: reference, diode and R2, OTA and the 5 pF Miller capacitor](doc/perlow_core_layout.png)
+
+The core is 271.2 x 184.2 um (49941 um2). `signoff run signoff/perlow_core.toml` holds it to
+zero DRC errors in the kit's deck, an LVS match and the start-up row on the extracted netlist
+alone; its planted layout fault (one K unit's drain on nbias) is caught by LVS.
+
+The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints, with
+their best figures. On the extracted core two large-signal rows stay open after three recorded
+attempts each (doc/failures.md): the burst from a rail sagged to 1.15 V at ss_cold and the dip
+while the input falls, where the reference itself dips with vin. The transient benches start in
+power-down, and signoff notes that their first operating point converged only through ngspice's
+transient fallback; every figure is taken after the enables rise and the circuit settles.
 
 ## Set-up and use
 
@@ -106,8 +104,9 @@ repository. `signoff run signoff/perlow.toml` runs every bench at every corner a
 figure to the specification's locked rows (signoff/perlow.limits.toml) and the project's own
 rows for the design review (doc/design_review.rst). Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, not signed off: the model, the
-logic bench and reset test and the flow are not built, and the line-burst row is unmet; each
-stands in `signoff/pending`, so the run exits 0 and CI passes.
+logic bench and reset test and the flow are not built, and two large-signal rows are unmet; each
+stands in `signoff/pending`, so the run exits 0 and CI passes. `signoff run
+signoff/perlow_core.toml` signs off the drawn core (kind analog) on its own.
 
 ## Where the design departs from the specification's words
 
