@@ -273,8 +273,12 @@ def check_control():
                       f"let points[{len(CHECK_POINTS) * block + index}] = vpoint",
                       f"echo point {temperature} C {vin} V {load * 1e6:g} uA $&vpoint"]
 
-    # DR-7: vref at 27 C and 2.3 V once more, in a transient of its own from power-down, so that
-    # a mismatch sample redrawn by a new analysis would show against the search's figure
+    # DR-7: the search's first interval once more (code 8, 27 C, 2.3 V, 10 uA, from power-down),
+    # in a transient of its own, so that a mismatch sample redrawn by a new analysis would show
+    # against the search's vref
+    for bit in (3, 2, 1, 0):
+        level = "$&vlogic_level" if bit == 3 else "0"
+        lines.append(f"alter @vbit{bit}[pwl] = [ 0 {level} 1 {level} ]")
     lines += [f"alter @vsource[pwl] = [ 0 {TRIM_VIN} 1 {TRIM_VIN} ]",
               f"alter @isetting[pwl] = [ 0 {TRIM_LOAD_A:.6g} 1 {TRIM_LOAD_A:.6g} ]",
               f"option temp = {TRIM_TEMP}", f"tran 1u {WAKE:.6g} 0 {MAX_STEP:.3g}",
