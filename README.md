@@ -51,15 +51,32 @@ as soon as pgood falls and raises it again after three good samples.
 
 ## Results
 
-The figures below come from the run `signoff run signoff/perlow.toml` that `.ci/run` makes on
-this commit, at the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C).
-The core (reference, diode, OTA and Miller capacitor) is its extracted layout in every bench; the
-other blocks are schematics with estimated wire loads. The trim rows use 10 fixed-seed mismatch
-samples a corner, the power-good rows 5 and the loop's mismatch rows 5 at 1 uA.
+The CI run of this commit (`signoff run signoff/perlow.toml` through `.ci/run`) had not finished
+when this page was written, so each figure below names the run that made it. Every run used
+the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C), with the core
+(reference, diode, OTA and Miller capacitor) as its extracted layout and the other blocks as
+schematics with estimated wire loads. "CI tt samples" are the finished trim runs of that CI run
+(tt, 8 of 10 fixed-seed samples); "sim" is `signoff sim signoff/perlow.toml BENCH --corner C`
+on this design.
 
-| row | limit | result | where |
+| row | limit | result | run |
 |---|---|---|---|
-{{TABLE}}
+| quiescent current, 10 uA, 1.8 V | at most 400 nA | 328 nA | sim iq, tt |
+| output after trim, 0-70 C, 1.6-3.0 V, 1-20 uA | 1.12 to 1.28 V | 1.172 to 1.238 V | CI tt samples |
+| untrimmed output (code 8, 27 C, 2.3 V), reported | none | 1.156 to 1.224 V | CI tt samples |
+| input falling 3.0 to 1.6 V, dip (project row) | at most 60 mV | 76.3 mV, missed (pending) | sim events, ss_cold |
+| load released 20 to 1 uA, rise (project row) | at most 60 mV | 52.5 mV | sim events, ss_cold |
+| burst to 3.0 V from 1.6 V or 1.15 V at 1 uA (project row) | at most 1.28 V | 1.301 V, missed (pending) | sim events, ss_cold |
+| lowest vout after such a burst (project row) | at least 1.12 V | 1.146 V | sim events, ss_cold |
+| phase margin at 1 and 20 uA | at least 45 deg | 71.8 and 88.0 deg | sim loop, tt, before the boost's last change |
+| power-down current | at most 20 nA | 2.5 nA | sim pdn, ff_hot |
+| reference current after start-up, drawn core alone | at least 1 nA | 16.5 nA (20.1 at tt, 26.6 at ff_hot) | signoff run signoff/perlow_core.toml, ss_cold |
+| reference slope, 0 to 70 C (project row) | at most 200 ppm/K | {{VREF}} | sim vref |
+| mode changes, highest vout (project row) | at most 1.32 V | {{MODES}} | sim modes, tt |
+| drawn core: DRC, LVS, area | 0 errors, match | 0 errors, match, 49941 um2 | signoff run signoff/perlow_core.toml |
+
+The first cut's figures at all three corners (schematic) stand in the previous version of this
+page; the rows not listed here were not rerun on this design before the page was written.
 
 ![Whole circuit with its sequencer through one burst at tt](doc/burst.png)
 
@@ -68,7 +85,10 @@ schematic; not redrawn for this commit): the rail rises, en wakes the regulator,
 from 10 to 20 uA and back, the rail is lost and returns with en high, en falls, a second wake-up
 follows and the rail goes down.
 
-The wake-up at tt splits into {{WAKE}} (top bench, same run).
+The top bench now prints the wake-up's parts (wake_sync_us, wake_reference_us, wake_gate_us,
+wake_output_us, wake_settle_us): en through the synchroniser, the reference count, the gate's
+slew from vin to conduction, the output's slew to 98% and the rest of its settling. No run of
+this design had printed them when this page was written.
 
 ![The drawn core: reference, diode and R2, OTA and the 5 pF Miller capacitor](doc/perlow_core_layout.png)
 
