@@ -172,3 +172,12 @@ the 27 C check no longer starts one.
 - Open: with the falling trip near 97% of the output, the 10 to 20 uA load step at ss_cold dips
   vout to 1.174 V, under the trip, and ready falls for about 167 us while vout stays inside the
   window.
+
+## Open regressions of the mended, drawn regulator
+- The modes bench's case 'vlogic absent while the rail rises, then present' reads 1.793 V at tt
+  (extracted core), where the first cut read 1.247 V; every other mode case stays under 1.224 V.
+  The level shifters hold pass_en_hv low there, so something in the new pass block pulls the
+  gate down while its holds pull it up; the boost's and the feedforward's output mirrors are
+  the suspects. Not found yet; row mode_peak is pending.
+- The vref bench on the extracted core reads 14010 ppm/K at ss_cold (45.6 at ff_hot): a DC
+  sweep over temperature leaves the regulating state. Not mended yet; row vref_slope is pending.
