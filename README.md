@@ -68,11 +68,11 @@ on this design.
 | load released 20 to 1 uA, rise (project row) | at most 60 mV | 52.5 mV | sim events, ss_cold |
 | burst to 3.0 V from 1.6 V or 1.15 V at 1 uA (project row) | at most 1.28 V | 1.301 V, missed (pending) | sim events, ss_cold |
 | lowest vout after such a burst (project row) | at least 1.12 V | 1.146 V | sim events, ss_cold |
-| phase margin at 1 and 20 uA | at least 45 deg | 71.8 and 88.0 deg | sim loop, tt, before the boost's last change |
+| phase margin at 1 and 20 uA | at least 45 deg | 63.8 and 86.6 deg at ff_hot; 88.2 deg at tt and 20 uA; at tt and ss_cold and 1 uA the bench's operating point does not regulate and no figure is given (CI fails on it) | sim loop |
 | power-down current | at most 20 nA | 2.5 nA | sim pdn, ff_hot |
 | reference current after start-up, drawn core alone | at least 1 nA | 16.5 nA (20.1 at tt, 26.6 at ff_hot) | signoff run signoff/perlow_core.toml, ss_cold |
-| reference slope, 0 to 70 C (project row) | at most 200 ppm/K | 45.6 ppm/K at ff_hot; 14010 ppm/K at ss_cold, missed (bench fault, pending) | sim vref |
-| mode changes, highest vout (project row) | at most 1.32 V | 1.793 V, missed (regression, pending) | sim modes, tt |
+| reference slope, 0 to 70 C (project row) | at most 200 ppm/K | 45.6 ppm/K at ff_hot; 14010 ppm/K at ss_cold, missed (bench fault; CI fails on it) | sim vref |
+| mode changes, highest vout (project row) | at most 1.32 V | 1.793 V, missed (regression; CI fails on it) | sim modes, tt |
 | drawn core: DRC, LVS, area | 0 errors, match | 0 errors, match, 49941 um2 | signoff run signoff/perlow_core.toml |
 
 The first cut's figures at all three corners (schematic) stand in the previous version of this
@@ -124,9 +124,10 @@ repository. `signoff run signoff/perlow.toml` runs every bench at every corner a
 figure to the specification's locked rows (signoff/perlow.limits.toml) and the project's own
 rows for the design review (doc/design_review.rst). Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, not signed off: the model, the
-logic bench and reset test and the flow are not built, two large-signal rows are unmet, and two
-rows that the first cut met (mode_peak, vref_slope) miss on this design; each stands in
-`signoff/pending` with its figure, so the run exits 0. `signoff run
+logic bench and reset test and the flow are not built and two large-signal rows are unmet, each
+in `signoff/pending`. Three rows that the first cut met miss on this design and are not listed
+there, so the run ends SIGNOFF FAIL until they are mended: mode_peak, vref_slope at ss_cold and
+phase_margin at 1 uA (tt and ss_cold), whose bench finds no regulating operating point. `signoff run
 signoff/perlow_core.toml` signs off the drawn core (kind analog) on its own.
 
 ## Where the design departs from the specification's words

@@ -178,6 +178,11 @@ the 27 C check no longer starts one.
   (extracted core), where the first cut read 1.247 V; every other mode case stays under 1.224 V.
   The level shifters hold pass_en_hv low there, so something in the new pass block pulls the
   gate down while its holds pull it up; the boost's and the feedforward's output mirrors are
-  the suspects. Not found yet; row mode_peak is pending.
+  the suspects. Not found yet; row mode_peak fails CI.
 - The vref bench on the extracted core reads 14010 ppm/K at ss_cold (45.6 at ff_hot): a DC
-  sweep over temperature leaves the regulating state. Not mended yet; row vref_slope is pending.
+  sweep over temperature leaves the regulating state. Not mended yet; row vref_slope fails CI.
+- The loop bench at 1 uA finds no regulating operating point at tt and ss_cold on this design
+  (loop gain -18.6 dB at 1 Hz, so the unity-gain measure fails), although its warm-up transient
+  settles with fb 10 mV under vref and the boost idle. At 20 uA and at ff_hot it reads 88.2,
+  63.8 and 86.6 deg. The warm-up's KLU solver was ruled out (the same failure without it). Not
+  found yet; phase_margin fails CI at those points.
