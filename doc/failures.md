@@ -183,6 +183,7 @@ the 27 C check no longer starts one.
   sweep over temperature leaves the regulating state. Not mended yet; row vref_slope fails CI.
 - The loop bench at 1 uA finds no regulating operating point at tt and ss_cold on this design
   (loop gain -18.6 dB at 1 Hz, so the unity-gain measure fails), although its warm-up transient
-  settles with fb 10 mV under vref and the boost idle. At 20 uA and at ff_hot it reads 88.2,
+  settles with fb 10 mV under vref and the boost idle: from those nodesets the operating point
+  at tt lands with vin at 0.18 V, vout and vref near 0 V. At 20 uA and at ff_hot it reads 88.2,
   63.8 and 86.6 deg. The warm-up's KLU solver was ruled out (the same failure without it). Not
   found yet; phase_margin fails CI at those points.
