@@ -3,15 +3,14 @@ Perlow output noise, 10 Hz to 100 kHz
 .include circuits/perlow.spice
 .include benches/fixture.inc
 .param iload=10u
-* benches/settled.py runs this deck first with the enables rising from 0, to settle it
-.param enable_start={vlogic}
+* benches/settled.py takes the operating point from a transient from rest (ngspice's optran)
 
 * SUPPLY AND LOGIC
 vsource src 0 {vdd} ac 1
 xsupply src vin 0 bench_supply
 vlogic vlogic 0 {vlogic}
 vhigh high 0 {vlogic}
-venable enable 0 PWL(0 {enable_start} 10u {enable_start} 10.02u {vlogic})
+venable enable 0 {vlogic}
 xdref enable ref_en vlogic 0 bench_drive
 xdpass enable pass_en vlogic 0 bench_drive
 xdt3 high trim3 vlogic 0 bench_drive

@@ -5,67 +5,27 @@ from pathlib import Path
 from perlow_command import BenchError, ROOT, drawn, environment, main, run_ngspice
 
 # An .ac, .noise or .dc deck needs its operating point, and this macro has more than one:
-# Newton can land in the reference's zero-current state or with a latch the wrong way. So the
-# deck first runs as a transient from power-down, raising its enables as the product does, and
-# every node's settled voltage becomes a .nodeset for the deck's own analysis.
-WARM_UP = "tran 2u 1.5m 0 0.5u"
-NODESET_LINE = re.compile(r"^\.nodeset\b.*$", re.I | re.M)
+# Newton can land in the reference's zero-current state or with a latch the wrong way, and on the
+# extracted core Newton from a settled transient's nodesets failed at 1 uA (singular matrix at a
+# node of the split R, then source stepping into a dead state with vin at 0.18 V). So every
+# operating point here is ngspice's transient operating point alone: no Newton from a guess, no
+# gmin or source stepping, but a transient from rest with the sources at their values, the
+# enables high as in the product's 'rail ramp with enable high' case, whose last point becomes
+# the operating point.
+#
+# Its length: the input-slope feedforward's vfall node is left high by the rail's rise and falls
+# back on its 0.6 nA sink; at 1 uA and tt it was still at 0.85 V after 1.5 ms (vout 13 mV low)
+# and at 0.107 V after 3 ms, within 15 uV of vout from a 3 ms run seeded by a settled state's
+# nodesets (loop bench, tt, extracted core, development runs).
+OPTRAN = "optran 0 0 0 0.5u 3m 0"
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b", re.I | re.M | re.S)
-ENABLE_START = ".param enable_start={vlogic}"
-
-
-def read_ascii_raw(path):
-    """Last point of every voltage vector in an ngspice ASCII raw file, by node name."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except FileNotFoundError:
-        raise BenchError(f"{path}: no raw file was written") from None
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise BenchError(f"{path}: not an ASCII raw file") from None
-    names, kinds = [], []
-    for line in lines[start:start + count]:
-        fields = line.split()
-        if len(fields) < 3:
-            raise BenchError(f"{path}: unreadable variable line {line!r}")
-        names.append(fields[1])
-        kinds.append(fields[2])
-    values = [field for line in lines[values_at:] for field in line.split()]
-    if len(values) < count + 1 or (len(values)) % (count + 1):
-        raise BenchError(f"{path}: {len(values)} fields do not make whole points of {count} variables")
-    last = values[-(count + 1):]
-    try:
-        point = [float(field) for field in last[1:]]
-    except ValueError:
-        raise BenchError(f"{path}: a value of the last point is not a number") from None
-    voltages = {}
-    for name, value, kind in zip(names, point, kinds):
-        if kind != "voltage" or "#" in name:
-            continue
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        voltages[name] = value
-    return voltages
-
-
-def nodeset(voltages):
-    """.nodeset lines for every circuit node, five to a line."""
-    items = [f"v({name})={value:.6g}" for name, value in sorted(voltages.items())]
-    return "\n".join(".nodeset " + " ".join(items[index:index + 5]) for index in range(0, len(items), 5))
 
 
 def prepare(text, env):
-    """The deck's text with the run's sweep parameter, ready for either pass."""
-    if ENABLE_START not in text:
-        raise BenchError(f"the deck has no '{ENABLE_START}' line for its enables")
+    """The deck's text with the run's header and sweep parameter."""
     # the run's own parameters (the corner's and a swept iload) come from the header
     for name in re.findall(r"^\.param (\w+)=", Path(env["header"]).read_text(), re.M):
         text = re.sub(rf"^\.param {name}=\S+\n", "", text, flags=re.I | re.M)
-    # a deck that steps temperature from the corner's own starts where the warm-up settled
-    text = re.sub(r"^\.param corner_temp=\S+", f".param corner_temp={env['temp']:g}", text, flags=re.M)
     head = f".include {env['header']}\n.include {env['netlist']}\n"
     title, _, rest = text.partition("\n")
     if drawn(env, "perlow_core"):
@@ -80,17 +40,12 @@ def bench(deck):
     text = prepare(Path(deck).read_text(), env)
     if not CONTROL.search(text):
         raise BenchError(f"{deck} has no .control block")
-
-    # warm-up from power-down
-    warm = CONTROL.sub(f".control\n{WARM_UP}\nset filetype=ascii\nwrite warm.raw\n.endc", text)
-    warm = warm.replace(".control", ".option klu\n.control", 1)   # a transient; see deck_head
-    warm = NODESET_LINE.sub("", warm).replace(ENABLE_START, ".param enable_start=0")
-    run_ngspice(warm, "warm", env["folder"])
-    voltages = read_ascii_raw(env["folder"] / "warm.raw")
-
-    # the deck's own analysis from that state
-    final = NODESET_LINE.sub("", text).replace(".control", nodeset(voltages) + "\n.control", 1)
-    log = run_ngspice(final, "settled", env["folder"])
+    if re.search(r"^\.nodeset\b", text, re.I | re.M):
+        raise BenchError(f"{deck} sets nodesets, which would seed the transient operating point")
+    text = re.sub(r"^\.control\b", f".control\n{OPTRAN}", text, count=1, flags=re.I | re.M)
+    log = run_ngspice(text, "settled", env["folder"])
+    if "Transient op finished successfully" not in log:
+        raise BenchError("the operating point did not come from the transient operating point")
     printed = re.findall(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
     if not printed:
         raise BenchError("the deck printed no figure")

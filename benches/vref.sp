@@ -2,19 +2,16 @@ Perlow reference voltage over temperature
 .include circuits/perlow_core.spice
 .include benches/fixture.inc
 
-* benches/settled.py runs this deck first with the enable rising from 0, to settle it at the
-* corner's temperature. The sweeps then leave that temperature in both directions a degree at a
-* time, so each point starts from its neighbour's state; one sweep from 0 C started from the 27 C
-* nodesets and left the regulating state at tt.
-.param corner_temp=27
-.csparam corner_temp={corner_temp}
-.param enable_start={vlogic}
+* One operating point at each of nine temperatures, each ngspice's transient operating point
+* from rest (benches/settled.py), so that no point starts from another's state. A DC sweep of
+* temperature on the extracted core left the regulating state at ss_cold (14010 ppm/K) and did
+* not finish in 30 minutes at tt. The box method takes the extremes of the nine points.
 
 * SUPPLY AND LOGIC
 vsource src 0 {vdd}
 xsupply src vin 0 bench_supply
 vlogic vlogic 0 {vlogic}
-venable enable 0 PWL(0 {enable_start} 10u {enable_start} 10.02u {vlogic})
+venable enable 0 {vlogic}
 xdref enable ref_en vlogic 0 bench_drive
 
 * CORE WITH ITS LOADS
@@ -25,24 +22,19 @@ xpass vin 0 gate vout vref vref 0 ref_en_hv nbias pbias bias_ok perlow_pass
 xpg vref vref nbias pbias 0 bias_ok pgood_hv vin 0 perlow_pgood
 
 .control
-let extremes = vector(4)
-let at27 = vector(2)
-dc temp $&corner_temp 70 1
-if corner_temp <= 27
-  meas dc vref27 find v(vref) at=27
-  let at27[0] = vref27
+* vref settles within 0.5 ms of the rail at every corner; its operating point is the 1.5 ms point
+optran 0 0 0 0.5u 1.5m 0
+let vrefs = vector(9)
+let index = 0
+foreach celsius 0 10 20 27 35 45 55 62 70
+  option temp = $celsius
+  op
+  let vrefs[index] = v(vref)
+  let index = index + 1
 end
-let extremes[0] = vecmax(v(vref))
-let extremes[1] = vecmin(v(vref))
-dc temp $&corner_temp 0 -1
-if corner_temp > 27
-  meas dc vref27 find v(vref) at=27
-  let at27[0] = vref27
-end
-let extremes[2] = vecmax(v(vref))
-let extremes[3] = vecmin(v(vref))
-let vref_v = at27[0]
-let drift_mv = (vecmax(extremes) - vecmin(extremes))*1e3
+print vrefs
+let vref_v = vrefs[3]
+let drift_mv = (vecmax(vrefs) - vecmin(vrefs))*1e3
 let tc_ppm = drift_mv*1e-3/(vref_v*70)*1e6
 print vref_v drift_mv tc_ppm
 .endc

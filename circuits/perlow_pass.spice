@@ -21,7 +21,7 @@ xclamp gate gate vout vin sg13_hv_pmos w=0.5u l=1u
 * 16 x 0.35 x 60 nA. The up side lifts the gate when vout is high, the down side pulls it when
 * vout is low. At a 0.6 dead zone the band's edge sat 4 mV from the loop's settled error at
 * 1 uA, and the loop ran into a 25 kHz limit cycle through the boost.
-xbtail btail nbias gnd gnd sg13_hv_nmos w=4u l=4u m=3      ; 60 nA
+xbtail btail nbf gnd gnd sg13_hv_nmos w=4u l=4u m=3        ; 60 nA
 xbfb bup fb btail gnd sg13_hv_nmos w=4u l=2u
 xbref bdown vref btail gnd sg13_hv_nmos w=4u l=2u
 xbupd bup bup vin vin sg13_hv_pmos w=1u l=2u
@@ -38,35 +38,54 @@ xbsinko gate bsink gnd gnd sg13_hv_nmos w=1u l=0.5u m=4     ; about 16 x the dio
 * the loop gives only at a large error. Two capacitors sense the slope and mirrors return
 * 8 x 0.54 pF, about 85% of Cc, to the gate: a rising vin is held by xffcu against the up
 * diode, a falling vin pulls vfall down under a common-gate device. Each side idles at 0.6 nA
-* so that it answers within a few microseconds. The two outputs' idle currents differ with
-* their drain voltages, by about 3 nA, which the OTA holds at about 10 mV of error at fb.
+* so that it answers within a few microseconds. A rising rail lifts vfall, which the 0.6 nA sink
+* returns in about 2 ms; until then the fall side is off and the up side's idle current holds
+* vout about 13 mV low (1 uA, tt). Settled, fb sits within 1 mV of vref (loop bench, tt).
 xffcu vup gnd cap_cmim w=19u l=19u                         ; 0.54 pF
 xffud vup vup vin vin sg13_hv_pmos w=1u l=2u
-xffus vup nbias gnd gnd sg13_hv_nmos w=0.3u l=10u          ; 0.6 nA idle
+xffus vup nbf gnd gnd sg13_hv_nmos w=0.3u l=10u            ; 0.6 nA idle
 xffuo gate vup vin vin sg13_hv_pmos w=1u l=2u m=8
 xffcd vin vfall cap_cmim w=19u l=19u                       ; 0.54 pF
-xffcg fall nbias vfall gnd sg13_hv_nmos w=4u l=4u          ; vfall idles near 0.1 V
-xffds vfall nbias gnd gnd sg13_hv_nmos w=0.3u l=10u        ; 0.6 nA idle
+xffcg fall nbf vfall gnd sg13_hv_nmos w=4u l=4u            ; vfall idles near 0.1 V
+xffds vfall nbf gnd gnd sg13_hv_nmos w=0.3u l=10u          ; 0.6 nA idle
 xfffd fall fall vin vin sg13_hv_pmos w=1u l=2u
 xfffm fsink fall vin vin sg13_hv_pmos w=1u l=2u
 xffsd fsink fsink gnd gnd sg13_hv_nmos w=1u l=2u
 xffso gate fsink gnd gnd sg13_hv_nmos w=1u l=2u m=8
 
+* FILTERED NBIAS
+* The reference's start-up kick (perlow_iref) throws nbias to about 0.66 V for a microsecond at
+* every ref_en edge, 200 times the boost tail's current. When ref_en and pass_en rise together
+* with the rail already up (vlogic arriving late), that kick through the boost's sink pulled the
+* gate to 0.3 V within 0.5 us and vout to 1.79 V (modes bench, tt). The nMOS gates of this block
+* take nbias through 10 Mohm, so nbf starts from 0 V at each enable and rises with its gates' own
+* capacitance in about 2 us, after the kick has passed; it carries no DC current.
+xrnbf nbias nbf gnd rhigh w=0.5u l=11.3u b=257            ; 258 legs of the divider's unit, 10 Mohm
+xcnbf nbf gnd cap_cmim w=8u l=8u                          ; 0.1 pF beside about 0.12 pF of gates
+
 * BIAS-GOOD SENSE
-* sense is pulled up by a quarter-unit mirror and down by a unit mirror, so it sits low only
-* while the reference runs. A capacitor to vin carries it up with a rising rail before any
-* bias exists, and ref_en low pulls it up outright.
+* sense is pulled up by a quarter-unit mirror and down by a unit mirror on nbf, so it sits low only
+* while the reference runs; during the start-up kick the pbias mirror wins and sense stays high. A
+* capacitor to vin carries sense up with a rising rail before any bias exists, and ref_en low
+* pulls it up outright.
+* bias_ok rises only on a half-unit pbias current into 0.34 pF, 60 to 110 us after ref_en (the
+* reference settles within about 40 us of the kick at tt), and falls at once through xin. With no
+* bias, pbias follows vin and nothing lifts bias_ok. The sequencer's reference count (4 clocks of
+* 32 kHz) hides this delay in the product's own wake-up.
 xsp sense pbias vin vin sg13_hv_pmos w=1u l=4u           ; 5 nA
-xsn sense nbias gnd gnd sg13_hv_nmos w=4u l=4u           ; 20 nA
+xsn sense nbf gnd gnd sg13_hv_nmos w=4u l=4u             ; 20 nA
 xsoff sense ref_en_hv vin vin sg13_hv_pmos w=1u l=0.5u
 xcs vin sense cap_cmim w=7u l=7u                         ; 74 fF
-xip bias_ok sense vin vin sg13_hv_pmos w=0.5u l=2u        ; starved inverter
+xip bias_ok sense okp vin sg13_hv_pmos w=0.5u l=2u        ; starved inverter
+xipb okp pbias vin vin sg13_hv_pmos w=2u l=4u             ; 10 nA, the release's slope
 xin bias_ok sense gnd gnd sg13_hv_nmos w=0.5u l=2u
+xcok bias_ok gnd cap_cmim w=15u l=15u                     ; 0.34 pF
 
 * WIRE LOADS
 xc1 gate gnd cparasitic c=30f
 xc2 sense gnd cparasitic c=3f
 xc3 bias_ok gnd cparasitic c=3f
+xc12 okp gnd cparasitic c=2f
 xc4 bup gnd cparasitic c=3f
 xc5 bdown gnd cparasitic c=3f
 xc6 btail gnd cparasitic c=2f

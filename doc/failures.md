@@ -173,17 +173,36 @@ the 27 C check no longer starts one.
   vout to 1.174 V, under the trip, and ready falls for about 167 us while vout stays inside the
   window.
 
-## Open regressions of the mended, drawn regulator
-- The modes bench's case 'vlogic absent while the rail rises, then present' reads 1.793 V at tt
-  (extracted core), where the first cut read 1.247 V; every other mode case stays under 1.224 V.
-  The level shifters hold pass_en_hv low there, so something in the new pass block pulls the
-  gate down while its holds pull it up; the boost's and the feedforward's output mirrors are
-  the suspects. Not found yet; row mode_peak fails CI.
-- The vref bench on the extracted core reads 14010 ppm/K at ss_cold (45.6 at ff_hot): a DC
-  sweep over temperature leaves the regulating state. Not mended yet; row vref_slope fails CI.
-- The loop bench at 1 uA finds no regulating operating point at tt and ss_cold on this design
-  (loop gain -18.6 dB at 1 Hz, so the unity-gain measure fails), although its warm-up transient
-  settles with fb 10 mV under vref and the boost idle: from those nodesets the operating point
-  at tt lands with vin at 0.18 V, vout and vref near 0 V. At 20 uA and at ff_hot it reads 88.2,
-  63.8 and 86.6 deg. The warm-up's KLU solver was ruled out (the same failure without it). Not
-  found yet; phase_margin fails CI at those points.
+## Start-up kick through the slew boost (mode_peak)
+The modes bench's case 'vlogic absent while the rail rises, then present' read 1.793 V at tt
+and 2.991 V at ff_hot (CI run of 2b0db7f; extracted core), where the first cut read 1.247 V.
+Cause, from the case's waveforms at tt: when vlogic arrives, ref_en and pass_en rise together
+with the rail already up. The reference's start-up kick throws pbias to 0.2 V and nbias to
+0.66 V for about a microsecond (vref reaches 1.79 V and settles over some 40 us). The kicked
+nbias ran the boost's tail some 200 times over, and its 16 times sink pulled the gate to 0.3 V
+in 0.5 us, against the bias-good hold, which the same kick had released: the bias-good sense's
+pull-down also sat on nbias, so bias_ok rose at once. vout reached 1.79 V.
+Fix: the pass block's nMOS gates take nbias through 10 Mohm (nbf, which starts from 0 V at each
+enable and rises in about 2 us, after the kick), so the boost, the feedforward and the sense's
+pull-down never see the kick; and bias_ok now rises on a 10 nA pbias current into 0.34 pF, so
+the gate is released 60 to 110 us after ref_en, once vref has settled. Modes bench after the
+fix (development runs): 1.225 V at tt, 1.270 V at ff_hot. A slow pull-up alone (bias_ok on the
+pbias current, nbias unfiltered) left 1.793 V: the kicked pbias drove that current too.
+
+## Operating points of the loop, noise and vref benches on the extracted core
+- The loop bench at 1 uA found no regulating operating point at tt and ss_cold (CI run of
+  2b0db7f). Its warm-up transient had settled, but Newton from that state's nodesets stopped at
+  a singular matrix (a node of the split R), gmin and source stepping failed, and ngspice's
+  fallback transient operating point ramped the bench supply through its 1 kohm and 100 nF
+  faster than they charge, so the point it returned had vin at 0.18 V. The warm-up also hid a
+  slow node: the feedforward's vfall is left high by the rail's rise and takes about 2 ms to
+  return on its 0.6 nA sink, so the warm-up's 1.5 ms ended with vout 13 mV low and fb 10 mV
+  under vref, an error earlier notes blamed on the feedforward's idle mismatch. Settled, fb is
+  within 1 mV of vref. Fix: benches/settled.py drops the warm-up and its nodesets and sets
+  ngspice's transient operating point alone (optran, no Newton from a guess, 3 ms from rest).
+  Loop bench after the fix (development runs, tt): 72.0 deg at 1 uA and 88.2 deg at 20 uA.
+- The vref bench's DC sweep over temperature on the extracted core read 14010 ppm/K at ss_cold
+  (the sweep left the regulating state) and did not finish in 30 minutes at tt (CI run of
+  2b0db7f). Fix: nine operating points, at 0, 10, 20, 27, 35, 45, 55, 62 and 70 C, each a
+  transient operating point from rest, with the box method over the nine. ss_cold after the fix:
+  53.2 ppm/K (development run).
