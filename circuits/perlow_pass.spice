@@ -17,18 +17,28 @@ xclamp gate gate vout vin sg13_hv_pmos w=0.5u l=1u
 * One weak-inversion pair on fb and vref with a current-mode dead zone on each side: a side's
 * diode carries only what its branch draws beyond 0.65 of the tail, which it reaches 22 mV
 * (about 27 mV at vout) away from balance. Inside that band it passes nothing, so the
-* small-signal loop is the OTA's alone; beyond it the gate current grows with the error, up to
-* 16 x 0.35 x 60 nA. The up side lifts the gate when vout is high, the down side pulls it when
-* vout is low. At a 0.6 dead zone the band's edge sat 4 mV from the loop's settled error at
-* 1 uA, and the loop ran into a 25 kHz limit cycle through the boost.
-xbtail btail nbf gnd gnd sg13_hv_nmos w=4u l=4u m=3        ; 60 nA
+* small-signal loop is the OTA's alone; beyond it the gate current grows with the error. The
+* down side pulls the gate at up to 16 x 0.35 x 56 nA when vout is low; the up side lifts it at
+* half that when vout is high, since at 16 times it threw the gate past its mark after a burst
+* from a sagged rail and the loop relaxed through both sides (events bench, tt: vout down to
+* 1.098 V). At a 0.6 dead zone the band's edge sat 4 mV from the loop's settled error at 1 uA,
+* and the loop ran into a 25 kHz limit cycle through the boost.
+* The band rests on the ratio of the dead-zone sources to the tail, and near 0.65 a 10% error in
+* it moves the edge by half. With the sources on pbias that ratio crossed the core's pMOS and
+* nMOS mirrors, and 2 of 5 mismatch samples at ss_cold held a side on while the loop regulated
+* (phase margin 1.7 deg at 1 uA). The sources now mirror a replica of one large tail unit inside
+* this block; they stay narrow, since wider sources (13 um) slowed the diode nodes and the dips
+* grew by a third.
+xbtail btail nbf gnd gnd sg13_hv_nmos w=8u l=8u m=2        ; 56 nA, units of 64 um2 (28 nA at tt)
+xbtailr brep nbf gnd gnd sg13_hv_nmos w=8u l=8u            ; replica of one tail unit, 28 nA
+xbrepd brep brep vin vin sg13_hv_pmos w=2u l=8u            ; its diode
 xbfb bup fb btail gnd sg13_hv_nmos w=4u l=2u
 xbref bdown vref btail gnd sg13_hv_nmos w=4u l=2u
 xbupd bup bup vin vin sg13_hv_pmos w=1u l=2u
-xbupz bup pbias vin vin sg13_hv_pmos w=7.8u l=4u            ; 39 nA, the dead zone
-xbupo gate bup vin vin sg13_hv_pmos w=1u l=0.5u m=4         ; about 16 x the diode
+xbupz bup brep vin vin sg13_hv_pmos w=2.6u l=8u            ; 1.3 replicas, the dead zone
+xbupo gate bup vin vin sg13_hv_pmos w=1u l=0.5u m=2         ; about 8 x the diode
 xbdnd bdown bdown vin vin sg13_hv_pmos w=1u l=2u
-xbdnz bdown pbias vin vin sg13_hv_pmos w=7.8u l=4u          ; 39 nA, the dead zone
+xbdnz bdown brep vin vin sg13_hv_pmos w=2.6u l=8u          ; 1.3 replicas, the dead zone
 xbdnm bsink bdown vin vin sg13_hv_pmos w=1u l=2u
 xbsinkd bsink bsink gnd gnd sg13_hv_nmos w=1u l=2u
 xbsinko gate bsink gnd gnd sg13_hv_nmos w=1u l=0.5u m=4     ; about 16 x the diode
@@ -38,16 +48,24 @@ xbsinko gate bsink gnd gnd sg13_hv_nmos w=1u l=0.5u m=4     ; about 16 x the dio
 * the loop gives only at a large error. Two capacitors sense the slope and mirrors return
 * 8 x 0.54 pF, about 85% of Cc, to the gate: a rising vin is held by xffcu against the up
 * diode, a falling vin pulls vfall down under a common-gate device. Each side idles at 0.6 nA
-* so that it answers within a few microseconds. A rising rail lifts vfall, which the 0.6 nA sink
-* returns in about 2 ms; until then the fall side is off and the up side's idle current holds
-* vout about 13 mV low (1 uA, tt). Settled, fb sits within 1 mV of vref (loop bench, tt).
+* so that it answers within a few microseconds.
+* Each side's sensing node is left behind by a move the other way: a rise lifts vfall, a fall
+* leaves vup above vin, and a 0.6 nA sink alone took 2 to 8 ms to bring either back. While one
+* side idled and the other did not, their idle outputs no longer cancelled: vout sat 13 mV low
+* after start-up and fb 16 mV above vref after a fall (1 uA, tt), and a burst from a sagged rail
+* found the up side off. Now vup's sink is a copy of the fall side's current, so the two sides
+* idle together, and a falling vin pulls vup down with it; a diode stops vfall near 0.55 V
+* (10 nA there at tt; 0.45 V at ff_hot, 0.65 V at ss_cold), from where it returns in about 400 us.
+* That diode conducts under 2 pA at vfall's 0.1 V idle; a low-Vt one clamped lower but drew
+* 0.9 nA at idle at tt (34 nA at ff_hot), which the fall side mirrored onto the gate.
 xffcu vup gnd cap_cmim w=19u l=19u                         ; 0.54 pF
 xffud vup vup vin vin sg13_hv_pmos w=1u l=2u
-xffus vup nbf gnd gnd sg13_hv_nmos w=0.3u l=10u            ; 0.6 nA idle
+xffus vup fsink gnd gnd sg13_hv_nmos w=1u l=2u            ; the fall side's current
 xffuo gate vup vin vin sg13_hv_pmos w=1u l=2u m=8
 xffcd vin vfall cap_cmim w=19u l=19u                       ; 0.54 pF
 xffcg fall nbf vfall gnd sg13_hv_nmos w=4u l=4u            ; vfall idles near 0.1 V
 xffds vfall nbf gnd gnd sg13_hv_nmos w=0.3u l=10u          ; 0.6 nA idle
+xffclamp vfall vfall gnd gnd sg13_hv_nmos w=0.3u l=1u     ; vfall's return from a rise
 xfffd fall fall vin vin sg13_hv_pmos w=1u l=2u
 xfffm fsink fall vin vin sg13_hv_pmos w=1u l=2u
 xffsd fsink fsink gnd gnd sg13_hv_nmos w=1u l=2u
@@ -89,6 +107,7 @@ xc12 okp gnd cparasitic c=2f
 xc4 bup gnd cparasitic c=3f
 xc5 bdown gnd cparasitic c=3f
 xc6 btail gnd cparasitic c=2f
+xc13 brep gnd cparasitic c=3f
 xc7 bsink gnd cparasitic c=3f
 xc8 vup gnd cparasitic c=3f
 xc9 vfall gnd cparasitic c=3f

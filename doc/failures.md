@@ -206,3 +206,38 @@ pbias current, nbias unfiltered) left 1.793 V: the kicked pbias drove that curre
   2b0db7f). Fix: nine operating points, at 0, 10, 20, 27, 35, 45, 55, 62 and 70 C, each a
   transient operating point from rest, with the box method over the nine. ss_cold after the fix:
   53.2 ppm/K (development run).
+
+## Feedforward sides left off after a move the other way
+Each feedforward side senses vin's slope on a capacitor node that a move the other way leaves
+behind: a rise lifts vfall above its 0.1 V idle, a fall leaves vup above vin, and the 0.6 nA
+sinks alone took 2 to 8 ms to return them. Meanwhile one side idled and the other did not, so
+their idle outputs (8 x 0.6 nA each) no longer cancelled: vout sat 13 mV low after start-up,
+fb 16 mV above vref after a fall, and a burst from the sagged rail found the up side off, left
+the lifting to the boost and relaxed through both boost sides (events deck at tt, code 7, on
+the extracted core, development runs). Fix: vup's sink is a copy of the fall side's current, so
+the two sides idle together and a falling vin pulls vup down with it; a diode stops vfall near
+0.55 V after a rise. Tried and dropped: a low-Vt diode on vfall (sg13_lv, 0.15/1 um), which
+drew 0.9 nA at vfall's idle at tt and 34 nA at ff_hot; the fall side mirrored that onto the gate.
+
+## Slew boost held on by mismatch at ss_cold
+The loop bench's mismatch samples at ss_cold and 1 uA (5 fixed seeds, development run after the
+settled-bench mend) held the boost's down side on in 2 of 5 samples while the loop regulated:
+diode Vsg 551 mV with fb only 3 mV under vref, phase margin 1.7 deg in sample 4. The row
+phase_margin_mismatch runs at tt, where every sample passed (71 to 76 deg). Cause: the dead zone
+is the ratio of the dead-zone sources to the tail, 0.65, and a 10% error in it moves the 22 mV
+edge by half; with the sources on pbias and the tail on nbias, that ratio crossed the core's
+pMOS and nMOS mirrors as well as the block's own devices. A pair and sources of four times the
+area left sample 4 at 365 mV. Fix: the sources mirror a replica of one tail unit inside the
+block (tail units 8/8 um, sources 2.6/8 um over a 2/8 um diode). Sample 2 and 4 afterwards:
+89 mV and 58 mV, 76.3 and 77.1 deg; all five under 90 mV. Wide sources (13 x 1/4 um) kept the
+band but slowed the diode nodes: on the block of 3c8c2c7 they grew the fall dip from 61 to 85 mV
+and the release rise from 33 to 48 mV (events deck, tt, code 7); the sources are now narrow.
+
+## Burst from the sagged rail under the window
+With the pass block as committed at 3c8c2c7, the events deck at tt and code 7 read 1.099 V after
+the burst from the sagged rail (row line_burst_low, at least 1.12 V), the committed block of
+2b0db7f 1.112 V at the same code. Cause: the boost's up side, at 16 times its diode, lifted the
+gate at up to 67 mV/us, four times vin's slope; the gate overshot, vout fell under the window
+and the boost's two sides took turns. Fix: the up side's output halved (8 times); with the
+feedforward mend above, 1.120 V, and 1.128 V with the replica dead zone. A quarter (4 times)
+gave 1.142 V but a release rise of 69 mV; the down side halved as well gave 1.110 V.
