@@ -13,11 +13,11 @@ from perlow_command import BenchError, ROOT, drawn, environment, main, run_ngspi
 # enables high as in the product's 'rail ramp with enable high' case, whose last point becomes
 # the operating point.
 #
-# Its length: the input-slope feedforward's vfall node is left high by the rail's rise and falls
-# back on its 0.6 nA sink; at 1 uA and tt it was still at 0.85 V after 1.5 ms (vout 13 mV low)
-# and at 0.107 V after 3 ms, within 15 uV of vout from a 3 ms run seeded by a settled state's
-# nodesets (loop bench, tt, extracted core, development runs).
-OPTRAN = "optran 0 0 0 0.5u 3m 0"
+# Its length: the feedforward's sensing nodes are left behind by the rail's rise and return in
+# about 400 us (perlow_pass). From 2 ms on, the figures moved by under 0.2 mV and 0.01 deg: loop
+# bench at 1 uA, 1.5 and 3 ms at tt, 2 and 3 ms at ss_cold sample 1 (development runs of a2eb774);
+# 1 ms left vup unsettled and vout 8 mV high at tt.
+OPTRAN = "optran 0 0 0 0.5u 2m 0"
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b", re.I | re.M | re.S)
 
 
