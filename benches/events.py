@@ -41,6 +41,9 @@ def events_deck(env, code):
 * 3.0 V, and again from a rail sagged to 1.15 V. Every edge passes the bench's 1 kohm and 100 nF.
 vsource src 0 {source}
 xsupply src vin 0 bench_supply
+* held at the source's level for the operating point: at ff_cold_30 (crossing runs) Newton and
+* ngspice's transient fallback both failed without it, at a node of the divider's string
+.ic v(vin)=3.0
 vlogic vlogic 0 {{vlogic}}
 venable enable 0 PWL(0 0 10u 0 10.02u {{vlogic}})
 xdref enable ref_en vlogic 0 bench_drive

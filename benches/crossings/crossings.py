@@ -172,8 +172,9 @@ def main():
     lines = ["# Crossing runs", "",
              "The block benches run once at the corners that the specification's input, temperature and process "
              "ranges allow beyond the three locked ones. They run outside CI, by `make crossings`, from "
-             f"`{CONFIG}`, which includes signoff/perlow.toml and adds these corners. Every figure is from the "
-             "schematic with estimated wire loads. A limit is shown where a row of the sign-off configuration "
+             f"`{CONFIG}`, which includes signoff/perlow.toml and adds these corners. Every figure is of the "
+             "drawn core's extracted netlist (reference, diode, OTA and Miller capacitor) beside the other "
+             "blocks' schematics with estimated wire loads, as in signoff/perlow.toml. A limit is shown where a row of the sign-off configuration "
              "applies, and a figure that misses it, or that no run gave, is marked FAIL. `signoff sim --corner` "
              "holds every row at the corners it names, so rows that the specification holds at one corner "
              "(the power-down current at ff_hot) are shown against their limit here too. The trim "
