@@ -68,25 +68,32 @@ def deck_head(env, title):
 # can settle in the zero-current state. Every figure comes from a transient that starts in
 # power-down, raises the enables and lets the regulator settle, as it does in use.
 #
-# The output rises with the code, so the search is successive approximation: code 8 through the
-# wake-up and one trial for each lower bit give the highest code at or below 1.2 V, and a fifth
-# trial measures the code above it (or the result again, if both are known). The nearer of the two
-# is chosen. The transient stops at the end of each trial while the next code is set on the pins,
-# and the 27 C check continues it; 0 and 70 C wake the macro again, and a last short wake-up at
-# 27 C repeats the search's vref for DR-7. Against runs with an 800 us wake-up, 200 us trials,
-# 400 us load points and 600 us after each vin step, every check point stayed within 0.4 mV and
-# every code the same (sample 1 at tt, ss_cold and ff_hot).
+# The search predicts the code and then measures it. fb is regulated to the same voltage
+# whatever the tap, and the string's taps carry no DC current, so the wake-up at code 8 gives
+# every tap's ratio to vout, mismatch included, and the output of code k estimated from a
+# measured code m is vout(m) v(tap m)/v(tap k). Rule: take the measured code nearest 1.2 V and the
+# unmeasured code whose estimate from it is nearest; if that estimate is not at least MARGIN
+# farther from 1.2 V than the measured code, measure it too (one trial), and repeat. The chosen
+# code is the measured code nearest 1.2 V (a tie keeps the lower code), so it is always a
+# measured one, and no code left unmeasured was estimated within MARGIN of beating it; a search
+# that would need a trial more than TRIALS allows prints search_open = 1 and the bench fails.
+# The transient stops at the end of each trial while the next code is set on the pins (an idle
+# trial holds the code), and the 27 C check continues it; 0 and 70 C wake the macro again, and
+# a last wake-up at 27 C repeats the search's vref for DR-7.
 WAKE = 500e-6          # enables at 10 us
 CODE_TIME = 150e-6     # a code step of up to 4 codes
 VIN_TIME = 200e-6      # after vin arrives at its level
 LOAD_TIME = 300e-6
 WINDOW = 20e-6         # each figure is the mean over the last 20 us of its interval
 EDGE = 1e-6
-MAX_STEP = 0.5e-6      # 1 us steps stopped 2 of 18 runs at a resume or an edge
-TRIALS = 5             # code 8, bits 2 to 0, the result's neighbour
+MAX_STEP = 1e-6        # see doc/failures.md, trim search cost
+GAP = 2e-6             # a paused transient stops up to one step past its stop time
+TRIALS = 3             # code 8 through the wake-up, then up to two measured codes
+MARGIN = 2e-3          # estimates from a measured code one step away were within 0.2 mV
 STORAGE_TAU = 100e-6   # bench supply, 1 kohm into 100 nF
 CHECK_POINTS = [(2.3, 20e-6), (2.3, 1e-6), (1.6, 1e-6), (1.6, 20e-6), (3.0, 20e-6), (3.0, 1e-6)]
 CHECK_TEMPS = (27, 0, 70)
+TAPS = 16
 
 
 def _steps(levels, times):
@@ -179,6 +186,9 @@ xpgload pgood pgood_buffered vlogic 0 bench_drive""")
         level = "{vlogic}" if bit == 3 else "0"
         lines.append(f"vbit{bit} bit{bit} 0 PWL(0 {level} 1 {level})")
         lines.append(f"xdt{bit} bit{bit} trim{bit} vlogic 0 bench_drive")
+    lines.append("* An alter while the transient is paused does not enter the new corners of the trim pins'")
+    lines.append("* PWLs as breakpoints, so this idle source holds every trial end and code edge as one")
+    lines.append(f"vedges edges 0 PWL({edge_points(search)})")
     lines.append(f"vsource src 0 PWL({supply})")
     lines.append(f"isetting 0 iset PWL({load})")
     lines.append("""
@@ -189,10 +199,21 @@ xload vout 0 iset bench_load
     return "\n".join(lines)
 
 
-def _set_code(code, at):
-    """Control lines that move the trim pins to code (an expression) with edges at time at.
+def code_edge(end):
+    """Start of the code edge after a trial that ends at end."""
+    return end + max(GAP, 2 * MAX_STEP)
 
-    A paused transient stops up to one step past its stop time, so the edges start 2 us after it."""
+
+def edge_points(ends):
+    """PWL points of the breakpoint marker: each trial end, and the code edge after it."""
+    points = [(0.0, 0.0)]
+    for end in ends:
+        points += [(end, 0.0), (code_edge(end), 0.0), (code_edge(end) + EDGE, 0.0)]
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points + [(points[-1][0] + 1, 0.0)])
+
+
+def _set_code(code, at):
+    """Control lines that move the trim pins to code (an expression) with edges at time at."""
     lines = []
     for bit in (3, 2, 1, 0):
         lines += [f"let old = pins[{bit}]",
@@ -210,52 +231,80 @@ def _run_to(end, last):
     return lines + ["resume"]
 
 
+def saved():
+    """The vectors that the search and the check read: the rest of the circuit is not kept."""
+    taps = " ".join(f"v(xdut.xdiv.tap{tap})" for tap in range(TAPS))
+    return f"save v(vout) v(xdut.vref) {taps}"
+
+
+def _nearest_codes():
+    """Control lines that set best, the measured code nearest 1.2 V (a tie keeps the lower), and
+    next, the unmeasured code whose estimate from best is nearest 1.2 V, and whether it is wanted."""
+    target = TARGET_V
+    return ["let best = -1", "let next = -1", "let code = 0", f"while code lt {TAPS}",
+            "  if outputs[code] ge 0",
+            "    if best lt 0", "      let best = code", "    end",
+            f"    if abs(outputs[code] - {target}) lt abs(outputs[best] - {target})", "      let best = code", "    end",
+            "  end", "  let code = code + 1", "end",
+            "let code = 0", f"while code lt {TAPS}",
+            "  if outputs[code] lt 0",
+            "    let estimates[code] = outputs[best]*taps[best]/taps[code]",
+            "    if next lt 0", "      let next = code", "    end",
+            f"    if abs(estimates[code] - {target}) lt abs(estimates[next] - {target})", "      let next = code", "    end",
+            "  end", "  let code = code + 1", "end",
+            "let wanted = 0",
+            "if next ge 0",
+            f"  if abs(estimates[next] - {target}) lt abs(outputs[best] - {target}) + {MARGIN:.6g}",
+            "    let wanted = 1", "  end", "end"]
+
+
 def search_control():
     """Control lines of the search at 27 C, 2.3 V and 10 uA, ending with the code nearest 1.2 V.
 
     Results that later plots read live in vectors made before the first analysis: outputs holds
-    each measured code's vout (-1 where not measured), pins the trim pins' levels; kept[0] is vref
-    at 27 C and 2.3 V in the search, the figure that must not move while the sample is kept
-    (kept[2] is the same figure after the check, in a transient of its own), and kept[1] the
-    chosen code."""
+    each code's vout as last measured (-1 where not measured), taps each tap's voltage at code 8,
+    estimates the outputs estimated from the nearest measured code, pins the trim pins' levels;
+    kept[0] is vref at 27 C and 2.3 V in the search, the figure that must not move while the
+    sample is kept (kept[2] is the same figure after the check, in a transient of its own), and
+    kept[1] the chosen code. The untrimmed output is code 8's at the end of the wake-up, the
+    interval that DR-7 repeats."""
     ends = search_times()
-    lines = ["let outputs = vector(16)*0 - 1", "let pins = vector(4)*0", "let pins[3] = vlogic_level",
-             "let kept = vector(3)", "let points = vector(18)", "let trial = 8", "let result = 0",
-             f"option temp = {TRIM_TEMP}", f"stop when time > {ends[0]:.6g}", f"tran 1u $&trim_stop 0 {MAX_STEP:.3g}"]
+    lines = [f"let outputs = vector({TAPS})*0 - 1", f"let taps = vector({TAPS})", f"let estimates = vector({TAPS})*0 - 1",
+             "let pins = vector(4)*0", "let pins[3] = vlogic_level",
+             "let kept = vector(3)", "let points = vector(18)", "let trial = 8",
+             f"option temp = {TRIM_TEMP}", saved(), f"stop when time > {ends[0]:.6g}",
+             f"tran 1u $&trim_stop 0 {MAX_STEP:.3g}"]
 
-    # code 8 through the wake-up, then bits 2, 1 and 0, then the neighbour
-    for index, end in enumerate(ends[:-1]):
+    # code 8 through the wake-up, with every tap; then a trial for each code wanted
+    first = ends[0]
+    lines += [f"meas tran vref_search avg v(xdut.vref) from={first - WINDOW:.6g} to={first:.6g}",
+              "let kept[0] = vref_search"]
+    for tap in range(TAPS):
+        lines += [f"meas tran vtap avg v(xdut.xdiv.tap{tap}) from={first - WINDOW:.6g} to={first:.6g}",
+                  f"let taps[{tap}] = vtap"]
+    for index, end in enumerate(ends):
         lines += [f"meas tran vcode avg v(vout) from={end - WINDOW:.6g} to={end:.6g}",
-                  "let outputs[$&trial] = vcode",
-                  f"if vcode le {TARGET_V}", "  let result = trial", "end"]
+                  "let outputs[$&trial] = vcode"]
         if index == 0:
-            lines += [f"meas tran vref_search avg v(xdut.vref) from={end - WINDOW:.6g} to={end:.6g}",
-                      "let kept[0] = vref_search"]
-        if index < 3:
-            lines.append(f"let trial = result + {2 ** (2 - index)}")
-        else:
-            # the result and the code above it: whichever of them is not measured yet
-            lines += ["let trial = result + 1",
-                      "if result eq 15", "  let trial = 15", "end",
-                      "if outputs[trial] ge 0", "  let trial = result", "end"]
-        lines += _set_code("trial", end + 2 * EDGE)
+            lines.append("let vout_untrimmed_v = vcode")
+        lines += _nearest_codes()
+        if index == len(ends) - 1:
+            break
+        # an idle trial holds the code on the pins and measures it again
+        lines += ["if wanted gt 0", "  let trial = next", "end"]
+        lines += _set_code("trial", code_edge(end))
         lines += _run_to(ends[index + 1], last=False)
-    lines += [f"meas tran vcode avg v(vout) from={ends[-1] - WINDOW:.6g} to={ends[-1]:.6g}",
-              "let outputs[$&trial] = vcode"]
 
-    # the nearer of the result and the code above it; a tie keeps the lower code
-    lines += ["let chosen = result", "if result lt 15", "  let above = result + 1",
-              f"  if abs(outputs[above] - {TARGET_V}) lt abs(outputs[result] - {TARGET_V})",
-              "    let chosen = above", "  end", "end",
-              "let kept[1] = chosen", "let vout_untrimmed_v = outputs[8]",
-              "print outputs", "print vout_untrimmed_v chosen"]
+    lines += ["let chosen = best", "let search_open = wanted",
+              "let kept[1] = chosen",
+              "print outputs", "print estimates", "print vout_untrimmed_v chosen search_open"]
     return "\n".join(lines) + "\n"
 
 
 def check_control():
     """Control lines of the check: the chosen code over 0, 27 and 70 C, input and load."""
     search_end = search_times()[-1]
-    lines = _set_code("kept[1]", search_end + 2 * EDGE) + _run_to(None, last=True)
+    lines = _set_code("kept[1]", code_edge(search_end)) + _run_to(None, last=True)
     for block, temperature in enumerate(CHECK_TEMPS):
         if temperature == TRIM_TEMP:
             ends = search_check_times()
@@ -266,7 +315,7 @@ def check_control():
             lines += [f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
             for bit in (3, 2, 1, 0):
                 lines += [f"let old = pins[{bit}]", f"alter @vbit{bit}[pwl] = [ 0 $&old 1 $&old ]"]
-            lines += [f"option temp = {temperature}", f"tran 1u {ends[-1]:.6g} 0 {MAX_STEP:.3g}"]
+            lines += [f"option temp = {temperature}", saved(), f"tran 1u {ends[-1]:.6g} 0 {MAX_STEP:.3g}"]
         for index, end in enumerate(ends):
             vin, load = CHECK_POINTS[index]
             lines += [f"meas tran vpoint avg v(vout) from={end - WINDOW:.6g} to={end:.6g}",
@@ -281,7 +330,7 @@ def check_control():
         lines.append(f"alter @vbit{bit}[pwl] = [ 0 {level} 1 {level} ]")
     lines += [f"alter @vsource[pwl] = [ 0 {TRIM_VIN} 1 {TRIM_VIN} ]",
               f"alter @isetting[pwl] = [ 0 {TRIM_LOAD_A:.6g} 1 {TRIM_LOAD_A:.6g} ]",
-              f"option temp = {TRIM_TEMP}", f"tran 1u {WAKE:.6g} 0 {MAX_STEP:.3g}",
+              f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {WAKE:.6g} 0 {MAX_STEP:.3g}",
               f"meas tran vref_check avg v(xdut.vref) from={WAKE - WINDOW:.6g} to={WAKE:.6g}",
               "let kept[2] = vref_check"]
     lines += ["let vout_min_v = vecmin(points)", "let vout_max_v = vecmax(points)",
@@ -294,7 +343,15 @@ def chosen_code(env):
     """The trim search alone, run as the trim bench runs it: the code nearest 1.2 V at 27 C and 2.3 V."""
     deck = trim_bench(env, check=False) + ".control\n" + search_control() + ".endc\n.end\n"
     text = run_ngspice(deck, "trim", env["folder"])
-    return int(round(printed_values(text, ["chosen"])["chosen"]))
+    return searched_code(text)
+
+
+def searched_code(text):
+    """The chosen code from a search's log; a search that needed more trials than it has fails."""
+    values = printed_values(text, ["chosen", "search_open"])
+    if values["search_open"]:
+        raise BenchError("the trim search left a code within its margin unmeasured: it needs another trial")
+    return int(round(values["chosen"]))
 
 
 def held_code(code):

@@ -1,13 +1,13 @@
 from perlow_command import (check_control, environment, main, printed_values, report, run_ngspice,
-                            search_control, trim_bench)
+                            search_control, searched_code, trim_bench)
 
 
 def bench():
     env = environment()
     deck = trim_bench(env, check=True) + ".control\n" + search_control() + check_control() + ".endc\n.end\n"
     text = run_ngspice(deck, "trim", env["folder"])
-    values = printed_values(text, ["vout_untrimmed_v", "chosen", "vout_min_v", "vout_max_v", "sample_shift_mv"])
-    code = int(round(values["chosen"]))
+    values = printed_values(text, ["vout_untrimmed_v", "vout_min_v", "vout_max_v", "sample_shift_mv"])
+    code = searched_code(text)
     report({
         "vout_min_v": values["vout_min_v"],
         "vout_max_v": values["vout_max_v"],

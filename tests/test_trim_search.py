@@ -16,13 +16,17 @@ needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngsp
 
 # SEARCH ON A KNOWN OUTPUT
 # A behavioural stand-in for the macro: vout follows a table of the code on the pins through a
-# 10 us RC, and vref is a fixed source inside xdut, as the search's probes expect.
+# 10 us RC, vref is a fixed source inside xdut, and the divider's taps inside xdut.xdiv sit at
+# vout times fb/output, fb being 0.9 V, so that each code's estimate is the table's (or, with
+# skew, off by a given amount), as the search's probes expect.
 
-def search_deck(outputs):
+def search_deck(outputs, skew=None):
+    skew = skew or [0.0] * 16
     code = " + ".join(f"{2 ** bit}*(v(trim{bit}) > 0.6)" for bit in (3, 2, 1, 0))
     table = ", ".join(f"{index}, {value}" for index, value in enumerate(outputs))
     pins = "\n".join(f"vbit{bit} trim{bit} 0 PWL(0 {1.2 if bit == 3 else 0} 1 {1.2 if bit == 3 else 0})"
                      for bit in (3, 2, 1, 0))
+    taps = "\n".join(f"btap{tap} tap{tap} 0 V = v(out)*0.9/{outputs[tap] + skew[tap]}" for tap in range(16))
     return f"""Trim search on a known output
 .csparam vlogic_level=1.2
 .csparam trim_stop={command.search_times()[-1]:.6g}
@@ -30,21 +34,25 @@ def search_deck(outputs):
 bcode raw 0 V = pwl({code}, {table})
 rfilter raw vout 1k
 cfilter vout 0 10n
-.subckt reference out
+.subckt divider out
+{taps}
+.ends divider
+.subckt reference out sense
 vreference vref 0 0.9
 rout vref out 1k
+xdiv sense divider
 .ends reference
-xdut reference_out reference
+xdut reference_out vout reference
 .control
 {command.search_control()}.endc
 .end
 """
 
 
-def run_search(outputs, tmp_path):
-    text = command.run_ngspice(search_deck(outputs), "search", tmp_path)
-    values = command.printed_values(text, ["chosen", "vout_untrimmed_v"])
-    return int(round(values["chosen"])), values["vout_untrimmed_v"]
+def run_search(outputs, tmp_path, skew=None):
+    text = command.run_ngspice(search_deck(outputs, skew), "search", tmp_path)
+    values = command.printed_values(text, ["vout_untrimmed_v"])
+    return command.searched_code(text), values["vout_untrimmed_v"]
 
 
 def nearest(outputs):
@@ -60,11 +68,25 @@ def nearest(outputs):
     [1.25 + 0.01 * code for code in range(16)],                # every code high
     [1.0 + 0.01 * code for code in range(16)],                 # every code low
     [1.2 - 0.017 * (8 - code) - 0.004 for code in range(16)],  # at code 8, below
+    [1.2 + 0.017 * (code - 5) + 0.0084 for code in range(16)],  # 4 and 5 all but equally near
 ])
 def test_search_finds_the_nearest_code(outputs, tmp_path):
     chosen, untrimmed = run_search(outputs, tmp_path)
     assert chosen == nearest(outputs)
     assert untrimmed == pytest.approx(outputs[8], abs=1e-4)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("error", [-0.006, 0.006])
+def test_search_measures_past_a_wrong_estimate(error, tmp_path):
+    # Every estimate from code 8 misses by 6 mV (the wake-up's figure was off by as much in tt
+    # sample 7), which makes a neighbour of code 5 look nearest; the trials find code 5.
+    outputs = [1.2 + 0.0075 * math.copysign(1, error) + 0.017 * (code - 5) for code in range(16)]
+    skew = [0.0 if code == 8 else error for code in range(16)]
+    estimates = [value + shift for value, shift in zip(outputs, skew)]
+    assert nearest(outputs) == 5 and nearest(estimates) != 5
+    chosen, _ = run_search(outputs, tmp_path, skew)
+    assert chosen == 5
 
 
 # SUPPLY STEPS
