@@ -77,18 +77,24 @@ def deck_head(env, title):
 # code is the measured code nearest 1.2 V (a tie keeps the lower code), so it is always a
 # measured one, and no code left unmeasured was estimated within MARGIN of beating it; a search
 # that would need a trial more than TRIALS allows prints search_open = 1 and the bench fails.
-# The transient stops at the end of each trial while the next code is set on the pins (an idle
-# trial holds the code), and the 27 C check continues it; 0 and 70 C wake the macro again, and
-# a last wake-up at 27 C repeats the search's vref for DR-7.
+# Every code is measured in a transient of its own that wakes the macro with that code held and
+# runs for SEARCH_TIME, the time the measured code had reached in the successive-approximation
+# search (a wake-up and one to two 150 us code steps); code 8's transient also gives the taps,
+# the untrimmed output and vref at the end of the wake-up. The search ends as soon as no code is
+# wanted. The check wakes the macro again at 27, 0 and 70 C with the chosen code held, and a last
+# wake-up at 27 C repeats the search's vref for DR-7. No figure follows a code step inside a
+# transient: KLU keeps the pivot order of its last full factorization, which a step of the tree's
+# switches can leave unfit, so that Newton fails at 0.5 us steps (doc/failures.md, tt sample 7).
+# Against the bench that searched by successive approximation with 0.5 us steps and continued the
+# search into the 27 C check, tt sample 1 gave the same code and every check point within 0.02 mV.
 WAKE = 500e-6          # enables at 10 us
-CODE_TIME = 150e-6     # a code step of up to 4 codes
+SEARCH_TIME = 800e-6   # each searched code's figure is the mean over its last 20 us
 VIN_TIME = 200e-6      # after vin arrives at its level
 LOAD_TIME = 300e-6
 WINDOW = 20e-6         # each figure is the mean over the last 20 us of its interval
 EDGE = 1e-6
 MAX_STEP = 1e-6        # see doc/failures.md, trim search cost
-GAP = 2e-6             # a paused transient stops up to one step past its stop time
-TRIALS = 3             # code 8 through the wake-up, then up to two measured codes
+TRIALS = 3             # code 8, then up to two codes more
 MARGIN = 2e-3          # estimates from a measured code one step away were within 0.2 mV
 STORAGE_TAU = 100e-6   # bench supply, 1 kohm into 100 nF
 CHECK_POINTS = [(2.3, 20e-6), (2.3, 1e-6), (1.6, 1e-6), (1.6, 20e-6), (3.0, 20e-6), (3.0, 1e-6)]
@@ -127,11 +133,6 @@ def _supply_steps(levels, times):
     return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
 
 
-def search_times():
-    """End of each trial: the wake-up with code 8, then a code step each."""
-    return [WAKE + CODE_TIME * trial for trial in range(TRIALS)]
-
-
 def check_times(start, first):
     """End of each check point from start, the first held for first and each later one until settled."""
     times, now = [], start
@@ -148,11 +149,6 @@ def check_times(start, first):
     return times
 
 
-def search_check_times():
-    """Check points of the 27 C transient, after the search, with the code and the load stepped at once."""
-    return check_times(search_times()[-1], max(CODE_TIME, LOAD_TIME))
-
-
 def supply_and_load(times, first_levels=()):
     """PWL points of the source and the load setting through the check points."""
     vins = [level[0] for level in first_levels] + [vin for vin, _ in CHECK_POINTS]
@@ -161,19 +157,12 @@ def supply_and_load(times, first_levels=()):
 
 
 def trim_bench(env, check):
-    """The macro with its trim pins, supply and load; the search sets the pins while it runs."""
-    search = search_times()
-    if check:
-        times = [search[-1]] + search_check_times()
-        supply, load = supply_and_load(times, [(TRIM_VIN, TRIM_LOAD_A)])
-    else:
-        times = search
-        supply, load = f"0 {TRIM_VIN} 1 {TRIM_VIN}", f"0 {TRIM_LOAD_A} 1 {TRIM_LOAD_A}"
+    """The macro with its trim pins, supply and load; the search sets the pins before each run."""
+    supply, load = f"0 {TRIM_VIN} 1 {TRIM_VIN}", f"0 {TRIM_LOAD_A} 1 {TRIM_LOAD_A}"
     lines = [deck_head(env, "Perlow trim search" + (" and trimmed output" if check else ""))]
     lines.append(".csparam vlogic_level={vlogic}")
     # the fallback operating point leaves vin anywhere from 0.2 to 1.2 V: start it at its level
     lines.append(f".ic v(vin)={TRIM_VIN}")
-    lines.append(f".csparam trim_stop={times[-1]:.6g}")
     lines.append("""
 * SUPPLY AND LOGIC
 xsupply src vin 0 bench_supply
@@ -186,9 +175,6 @@ xpgload pgood pgood_buffered vlogic 0 bench_drive""")
         level = "{vlogic}" if bit == 3 else "0"
         lines.append(f"vbit{bit} bit{bit} 0 PWL(0 {level} 1 {level})")
         lines.append(f"xdt{bit} bit{bit} trim{bit} vlogic 0 bench_drive")
-    lines.append("* An alter while the transient is paused does not enter the new corners of the trim pins'")
-    lines.append("* PWLs as breakpoints, so this idle source holds every trial end and code edge as one")
-    lines.append(f"vedges edges 0 PWL({edge_points(search)})")
     lines.append(f"vsource src 0 PWL({supply})")
     lines.append(f"isetting 0 iset PWL({load})")
     lines.append("""
@@ -199,36 +185,13 @@ xload vout 0 iset bench_load
     return "\n".join(lines)
 
 
-def code_edge(end):
-    """Start of the code edge after a trial that ends at end."""
-    return end + max(GAP, 2 * MAX_STEP)
-
-
-def edge_points(ends):
-    """PWL points of the breakpoint marker: each trial end, and the code edge after it."""
-    points = [(0.0, 0.0)]
-    for end in ends:
-        points += [(end, 0.0), (code_edge(end), 0.0), (code_edge(end) + EDGE, 0.0)]
-    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points + [(points[-1][0] + 1, 0.0)])
-
-
-def _set_code(code, at):
-    """Control lines that move the trim pins to code (an expression) with edges at time at."""
+def _hold_code(code):
+    """Control lines that hold the trim pins at code (an expression) from time 0."""
     lines = []
     for bit in (3, 2, 1, 0):
-        lines += [f"let old = pins[{bit}]",
-                  f"let new = (floor(({code})/{2 ** bit}) - 2*floor(({code})/{2 ** (bit + 1)}))*vlogic_level",
-                  f"alter @vbit{bit}[pwl] = [ 0 $&old {at:.6g} $&old {at + EDGE:.6g} $&new ]",
-                  f"let pins[{bit}] = new"]
+        lines += [f"let new = (floor(({code})/{2 ** bit}) - 2*floor(({code})/{2 ** (bit + 1)}))*vlogic_level",
+                  f"alter @vbit{bit}[pwl] = [ 0 $&new 1 $&new ]"]
     return lines
-
-
-def _run_to(end, last):
-    """Control lines that let the transient run on to end, or to its stop time if last."""
-    lines = ["delete all"]
-    if not last:
-        lines.append(f"stop when time > {end:.6g}")
-    return lines + ["resume"]
 
 
 def saved():
@@ -258,64 +221,63 @@ def _nearest_codes():
             "    let wanted = 1", "  end", "end"]
 
 
+def _measure_code(first):
+    """Control lines of one searched code's transient: trial held on the pins from power-down,
+    its output at the end of SEARCH_TIME; code 8's, first, also gives the taps, vref and the
+    untrimmed output at the end of the wake-up."""
+    lines = ["delete all"] + _hold_code("kept[3]")
+    lines += [f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {SEARCH_TIME:.6g} 0 {MAX_STEP:.3g}",
+              "let trial = kept[3]"]
+    if first:
+        window = f"from={WAKE - WINDOW:.6g} to={WAKE:.6g}"
+        lines += [f"meas tran vref_search avg v(xdut.vref) {window}", "let kept[0] = vref_search",
+                  f"meas tran vuntrimmed avg v(vout) {window}", "let kept[4] = vuntrimmed"]
+        for tap in range(TAPS):
+            lines += [f"meas tran vtap avg v(xdut.xdiv.tap{tap}) {window}", f"let taps[{tap}] = vtap"]
+    lines += [f"meas tran vcode avg v(vout) from={SEARCH_TIME - WINDOW:.6g} to={SEARCH_TIME:.6g}",
+              "let outputs[$&trial] = vcode"]
+    return lines + _nearest_codes()
+
+
 def search_control():
     """Control lines of the search at 27 C, 2.3 V and 10 uA, ending with the code nearest 1.2 V.
 
     Results that later plots read live in vectors made before the first analysis: outputs holds
-    each code's vout as last measured (-1 where not measured), taps each tap's voltage at code 8,
-    estimates the outputs estimated from the nearest measured code, pins the trim pins' levels;
-    kept[0] is vref at 27 C and 2.3 V in the search, the figure that must not move while the
-    sample is kept (kept[2] is the same figure after the check, in a transient of its own), and
-    kept[1] the chosen code. The untrimmed output is code 8's at the end of the wake-up, the
+    each measured code's vout (-1 where not measured), taps each tap's voltage at code 8,
+    estimates the outputs estimated from the nearest measured code; kept[0] is vref at 27 C and
+    2.3 V in the search, the figure that must not move while the sample is kept (kept[2] is the
+    same figure after the check, in a transient of its own), kept[1] the chosen code, kept[3] the
+    code being measured and kept[4] the untrimmed output, code 8's at the end of the wake-up, the
     interval that DR-7 repeats."""
-    ends = search_times()
     lines = [f"let outputs = vector({TAPS})*0 - 1", f"let taps = vector({TAPS})", f"let estimates = vector({TAPS})*0 - 1",
-             "let pins = vector(4)*0", "let pins[3] = vlogic_level",
-             "let kept = vector(3)", "let points = vector(18)", "let trial = 8",
-             f"option temp = {TRIM_TEMP}", saved(), f"stop when time > {ends[0]:.6g}",
-             f"tran 1u $&trim_stop 0 {MAX_STEP:.3g}"]
-
-    # code 8 through the wake-up, with every tap; then a trial for each code wanted
-    first = ends[0]
-    lines += [f"meas tran vref_search avg v(xdut.vref) from={first - WINDOW:.6g} to={first:.6g}",
-              "let kept[0] = vref_search"]
-    for tap in range(TAPS):
-        lines += [f"meas tran vtap avg v(xdut.xdiv.tap{tap}) from={first - WINDOW:.6g} to={first:.6g}",
-                  f"let taps[{tap}] = vtap"]
-    for index, end in enumerate(ends):
-        lines += [f"meas tran vcode avg v(vout) from={end - WINDOW:.6g} to={end:.6g}",
-                  "let outputs[$&trial] = vcode"]
-        if index == 0:
-            lines.append("let vout_untrimmed_v = vcode")
-        lines += _nearest_codes()
-        if index == len(ends) - 1:
-            break
-        # an idle trial holds the code on the pins and measures it again
-        lines += ["if wanted gt 0", "  let trial = next", "end"]
-        lines += _set_code("trial", code_edge(end))
-        lines += _run_to(ends[index + 1], last=False)
-
-    lines += ["let chosen = best", "let search_open = wanted",
-              "let kept[1] = chosen",
+             "let kept = vector(5)", "let kept[3] = 8", f"let points = vector({len(CHECK_POINTS) * len(CHECK_TEMPS)})"]
+    lines += _measure_code(first=True)
+    # each further code only if one is wanted, nested in the one before: the search ends there
+    for _ in range(TRIALS - 1):
+        lines += ["if wanted gt 0", "let kept[3] = next"] + _measure_code(first=False)
+    lines += ["end"] * (TRIALS - 1)
+    lines += ["let chosen = best", "let search_open = wanted", "let kept[1] = chosen", "let vout_untrimmed_v = kept[4]",
               "print outputs", "print estimates", "print vout_untrimmed_v chosen search_open"]
     return "\n".join(lines) + "\n"
 
 
 def check_control():
-    """Control lines of the check: the chosen code over 0, 27 and 70 C, input and load."""
-    search_end = search_times()[-1]
-    lines = _set_code("kept[1]", code_edge(search_end)) + _run_to(None, last=True)
+    """Control lines of the check: the chosen code over 27, 0 and 70 C, input and load, each
+    temperature a new transient from power-down with the chosen code held. At 0 and 70 C the
+    macro wakes at the first point; at 27 C it wakes at 2.3 V and 10 uA and the points follow
+    at the times they had when the check continued the search's transient."""
+    lines = []
     for block, temperature in enumerate(CHECK_TEMPS):
         if temperature == TRIM_TEMP:
-            ends = search_check_times()
+            # the search's timeline: 2.3 V and 10 uA for SEARCH_TIME, then the points
+            ends = check_times(SEARCH_TIME, LOAD_TIME)
+            supply, load = supply_and_load([SEARCH_TIME] + ends, [(TRIM_VIN, TRIM_LOAD_A)])
         else:
-            # a new transient from power-down, waking at the first point with the chosen code held
             ends = check_times(0, WAKE)
             supply, load = supply_and_load(ends)
-            lines += [f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
-            for bit in (3, 2, 1, 0):
-                lines += [f"let old = pins[{bit}]", f"alter @vbit{bit}[pwl] = [ 0 $&old 1 $&old ]"]
-            lines += [f"option temp = {temperature}", saved(), f"tran 1u {ends[-1]:.6g} 0 {MAX_STEP:.3g}"]
+        lines += ["delete all", f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
+        lines += _hold_code("kept[1]")
+        lines += [f"option temp = {temperature}", saved(), f"tran 1u {ends[-1]:.6g} 0 {MAX_STEP:.3g}"]
         for index, end in enumerate(ends):
             vin, load = CHECK_POINTS[index]
             lines += [f"meas tran vpoint avg v(vout) from={end - WINDOW:.6g} to={end:.6g}",
@@ -325,6 +287,7 @@ def check_control():
     # DR-7: the search's first interval once more (code 8, 27 C, 2.3 V, 10 uA, from power-down),
     # in a transient of its own, so that a mismatch sample redrawn by a new analysis would show
     # against the search's vref
+    lines.append("delete all")
     for bit in (3, 2, 1, 0):
         level = "$&vlogic_level" if bit == 3 else "0"
         lines.append(f"alter @vbit{bit}[pwl] = [ 0 {level} 1 {level} ]")

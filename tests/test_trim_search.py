@@ -29,7 +29,6 @@ def search_deck(outputs, skew=None):
     taps = "\n".join(f"btap{tap} tap{tap} 0 V = v(out)*0.9/{outputs[tap] + skew[tap]}" for tap in range(16))
     return f"""Trim search on a known output
 .csparam vlogic_level=1.2
-.csparam trim_stop={command.search_times()[-1]:.6g}
 {pins}
 bcode raw 0 V = pwl({code}, {table})
 rfilter raw vout 1k

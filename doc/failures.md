@@ -145,14 +145,50 @@ a degree at a time, so each point starts from its neighbour.
 
 ## Trim search cost
 The first trim bench stepped through all 16 codes and woke the macro four times, 141 of CI's
-215 core-minutes. Now the search is successive approximation (code 8, one trial a lower bit,
-the result's neighbour), the 27 C check continues the search's transient, and each input step
-overdrives the source for one to two storage time constants so vin arrives within 200 us. A
-1 us maximum step stopped 2 of 18 runs with 'timestep too small' after a resumed transient and
-2 us stopped one at a load edge, so the step stays at 0.5 us. Against much longer settling
-intervals every check point moved by at most 0.4 mV and no code changed (sample 1 at each
-corner). DR-7's figure compares the search's vref with a last short transient of its own, since
-the 27 C check no longer starts one.
+215 core-minutes. Successive approximation (code 8, one trial a lower bit, the result's
+neighbour) with the 27 C check continuing the search's transient, input steps that overdrive
+the source for one to two storage time constants, and 0.5 us steps still took 4.5 core-minutes
+a run at tt (samples 1 and 2, `signoff sim signoff/perlow.toml trim --corner tt --samples 2`),
+2.8 at ss_cold and about 25 at ff_hot (sample 1); tt sample 7 stopped (next entry). Against much
+longer settling intervals its check points had moved by at most 0.4 mV and no code changed
+(sample 1 at each corner).
+
+Now the search predicts the code from the taps at code 8 and measures it, with one more code
+only where a neighbour's estimate comes within 2 mV of beating it (benches/perlow_command.py
+states the rule). Estimates from a measured code one step away were within 0.2 mV (tt sample 7,
+codes 6 and 7); estimates from code 8's wake-up missed by up to 6 mV there, since that figure is
+4 mV from settled at 500 us, which is why the chosen code is always a measured one. Each
+measured code has a transient of its own, 800 us from power-down with the code held, about
+where a trial ended in the old search (code 7 of tt sample 7 read 1.20224 V at 780-800 us so,
+and 1.20193 V in the old search's trial, a step from code 6 at 800 us read at 930-950 us), and
+the search ends as soon as no code is wanted. Only vout, vref and
+the taps are saved, and the maximum step is 1 us.
+
+## Timestep too small in the trim check, tt sample 7
+CI's tt sample 7 stopped with 'timestep too small'. Reproduced with the old bench (seed 7):
+"Timestep too small; time = 0.00196257, timestep = 6.25e-19: trouble with node vin", in the 27 C
+check at 1.6 V and 1 uA; the run took 10.5 CPU minutes. From the search's code step to 7 on, ngspice
+took about 30 Newton iterations a time point and cut its step from 0.5 us to 62.5 ns over and
+over, although the circuit was all but settled. Short runs of that sample (code 7, 27 C, 2.3 V,
+10 uA, 0.5 us steps) show the cause:
+
+| run | iterations / time points | CPU |
+| --- | --- | --- |
+| code 7 from power-down, 800 us, KLU | 10082 / 3720 | 20 s |
+| code 7 from power-down, a 10 to 20 uA load step at 502 us | 10117 / 3731 | 18 s |
+| code 8 from power-down, 7 from 502 us (netlist PWL), 1 ms, KLU | 137890 / 8153 | 321 s |
+| the same with the step set by alter during a pause | 137671 / 8136 | 306 s |
+| code 6 from power-down, 7 from 502 us, 800 us, KLU | 81946 / 5917 | 190 s |
+| the same with the sparse solver | 10755 / 3911 | 81 s |
+
+Every node stood within 1 mV of the run that woke at code 7. KLU refactors with the pivot order of
+its last full factorization and never pivots again unless a refactor fails; ngspice passes it no
+pivot tolerance. A code step swaps which transmission gates of the tree are on, so that order no
+longer fits the matrix, and the solves lose the accuracy that Newton needs at abstol 1e-15. Each
+new transient factors afresh. Fix: no figure follows a code step inside a transient. Every
+searched code and every check temperature, 27 C included, is a transient of its own from
+power-down with its code held; at 27 C the points keep the times they had when they followed
+the search, so the first one has the same history.
 
 ## Power-good thresholds and ready
 - ready stayed high for 122 to 153 us after pgood fell, because the sequencer filtered both
