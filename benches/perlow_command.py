@@ -78,15 +78,17 @@ def deck_head(env, title):
 # measured one, and no code left unmeasured was estimated within MARGIN of beating it; a search
 # that would need a trial more than TRIALS allows prints search_open = 1 and the bench fails.
 # Every code is measured in a transient of its own that wakes the macro with that code held and
-# runs for SEARCH_TIME, the time the measured code had reached in the successive-approximation
-# search (a wake-up and one to two 150 us code steps); code 8's transient also gives the taps,
-# the untrimmed output and vref at the end of the wake-up. The search ends as soon as no code is
-# wanted. The check wakes the macro again at 27, 0 and 70 C with the chosen code held, and a last
-# wake-up at 27 C repeats the search's vref for DR-7. No figure follows a code step inside a
-# transient: KLU keeps the pivot order of its last full factorization, which a step of the tree's
-# switches can leave unfit, so that Newton fails at 0.5 us steps (doc/failures.md, tt sample 7).
-# Against the bench that searched by successive approximation with 0.5 us steps and continued the
-# search into the 27 C check, tt sample 1 gave the same code and every check point within 0.02 mV.
+# runs for SEARCH_TIME, about where a trial ended in the successive-approximation search that
+# came before (650 to 1100 us, a wake-up and 150 us code steps); code 8's transient also gives
+# the taps, the untrimmed output and vref at the end of the wake-up. The search ends as soon as
+# no code is wanted. The check wakes the macro again at 27, 0 and 70 C with the chosen code held,
+# and a last wake-up at 27 C repeats the search's vref for DR-7. No figure follows a code step
+# inside a transient: KLU keeps the pivot order of its last full factorization, which a step of
+# the tree's switches can leave unfit, so that Newton fails at 0.5 us steps (doc/failures.md, tt
+# sample 7). Against that search with 0.5 us steps, the 27 C check continuing its transient,
+# every code was the same and every check point within 0.11 mV (tt and ss_cold samples 1 and 2,
+# ff_hot sample 1); tt sample 7, where that bench stopped in its check, chose code 7 as its
+# search had.
 WAKE = 500e-6          # enables at 10 us
 SEARCH_TIME = 800e-6   # each searched code's figure is the mean over its last 20 us
 VIN_TIME = 200e-6      # after vin arrives at its level

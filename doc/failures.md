@@ -157,12 +157,18 @@ Now the search predicts the code from the taps at code 8 and measures it, with o
 only where a neighbour's estimate comes within 2 mV of beating it (benches/perlow_command.py
 states the rule). Estimates from a measured code one step away were within 0.2 mV (tt sample 7,
 codes 6 and 7); estimates from code 8's wake-up missed by up to 6 mV there, since that figure is
-4 mV from settled at 500 us, which is why the chosen code is always a measured one. Each
+still moving at 500 us (1.2251 V, and 1.2192 V at 780-800 us), which is why the chosen code is
+always a measured one. Each
 measured code has a transient of its own, 800 us from power-down with the code held, about
 where a trial ended in the old search (code 7 of tt sample 7 read 1.20224 V at 780-800 us so,
 and 1.20193 V in the old search's trial, a step from code 6 at 800 us read at 930-950 us), and
-the search ends as soon as no code is wanted. Only vout, vref and
-the taps are saved, and the maximum step is 1 us.
+the search ends as soon as no code is wanted. Only vout, vref and the taps are saved, and the
+maximum step is 1 us. With every code held from power-down (next entry), `signoff sim
+signoff/perlow.toml trim --corner C --samples 2 -j 2` took 4m44s of CPU for its two runs at tt
+(the old bench 9m07s), 4m47s at ss_cold (5m33s) and 4m19s at ff_hot (sample 1 alone took about
+25 CPU minutes before), and tt sample 7, run by hand on signoff's header and netlist with seed 7,
+148 s. Every code stayed the same and every check point within 0.11 mV (tt and ss_cold samples
+1 and 2, ff_hot sample 1).
 
 ## Timestep too small in the trim check, tt sample 7
 CI's tt sample 7 stopped with 'timestep too small'. Reproduced with the old bench (seed 7):
