@@ -286,16 +286,17 @@ def check_control():
                       f"let points[{len(CHECK_POINTS) * block + index}] = vpoint",
                       f"echo point {temperature} C {vin} V {load * 1e6:g} uA $&vpoint"]
 
-    # DR-7: the search's first interval once more (code 8, 27 C, 2.3 V, 10 uA, from power-down),
-    # in a transient of its own, so that a mismatch sample redrawn by a new analysis would show
-    # against the search's vref
+    # DR-7: the search's first transient once more (code 8, 27 C, 2.3 V, 10 uA, from power-down,
+    # the same length and steps), so that a mismatch sample redrawn by a new analysis would show
+    # against the search's vref; a shorter run differed by up to 0.6 uV (tt, 10 samples), which
+    # signoff reads as a figure not printed in mV
     lines.append("delete all")
     for bit in (3, 2, 1, 0):
         level = "$&vlogic_level" if bit == 3 else "0"
         lines.append(f"alter @vbit{bit}[pwl] = [ 0 {level} 1 {level} ]")
     lines += [f"alter @vsource[pwl] = [ 0 {TRIM_VIN} 1 {TRIM_VIN} ]",
               f"alter @isetting[pwl] = [ 0 {TRIM_LOAD_A:.6g} 1 {TRIM_LOAD_A:.6g} ]",
-              f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {WAKE:.6g} 0 {MAX_STEP:.3g}",
+              f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {SEARCH_TIME:.6g} 0 {MAX_STEP:.3g}",
               f"meas tran vref_check avg v(xdut.vref) from={WAKE - WINDOW:.6g} to={WAKE:.6g}",
               "let kept[2] = vref_check"]
     lines += ["let vout_min_v = vecmin(points)", "let vout_max_v = vecmax(points)",
