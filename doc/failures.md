@@ -168,7 +168,10 @@ signoff/perlow.toml trim --corner C --samples 2 -j 2` took 4m44s of CPU for its 
 (the old bench 9m07s), 4m47s at ss_cold (5m33s) and 4m19s at ff_hot (sample 1 alone took about
 25 CPU minutes before), and tt sample 7, run by hand on signoff's header and netlist with seed 7,
 148 s. Every code stayed the same and every check point within 0.11 mV (tt and ss_cold samples
-1 and 2, ff_hot sample 1).
+1 and 2, ff_hot sample 1). With DR-7's repeat then made as long as the search's code-8 transient
+(a 500 us repeat read up to 0.6 uV apart, which signoff takes for a figure not in mV), `--corner tt
+--samples 10 -j 2` took 23m13s of CPU, 111 to 168 s a run, with codes 6 to 10 (sample 7: code 7)
+and every trim row met.
 
 ## Timestep too small in the trim check, tt sample 7
 CI's tt sample 7 stopped with 'timestep too small'. Reproduced with the old bench (seed 7):
