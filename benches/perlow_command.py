@@ -68,25 +68,40 @@ def deck_head(env, title):
 # can settle in the zero-current state. Every figure comes from a transient that starts in
 # power-down, raises the enables and lets the regulator settle, as it does in use.
 #
-# The output rises with the code, so the search is successive approximation: code 8 through the
-# wake-up and one trial for each lower bit give the highest code at or below 1.2 V, and a fifth
-# trial measures the code above it (or the result again, if both are known). The nearer of the two
-# is chosen. The transient stops at the end of each trial while the next code is set on the pins,
-# and the 27 C check continues it; 0 and 70 C wake the macro again, and a last short wake-up at
-# 27 C repeats the search's vref for DR-7. Against runs with an 800 us wake-up, 200 us trials,
-# 400 us load points and 600 us after each vin step, every check point stayed within 0.4 mV and
-# every code the same (sample 1 at tt, ss_cold and ff_hot).
+# The search predicts the code and then measures it. fb is regulated to the same voltage
+# whatever the tap, and the string's taps carry no DC current, so the wake-up at code 8 gives
+# every tap's ratio to vout, mismatch included, and the output of code k estimated from a
+# measured code m is vout(m) v(tap m)/v(tap k). Rule: take the measured code nearest 1.2 V and the
+# unmeasured code whose estimate from it is nearest; if that estimate is not at least MARGIN
+# farther from 1.2 V than the measured code, measure it too (one trial), and repeat. The chosen
+# code is the measured code nearest 1.2 V (a tie keeps the lower code), so it is always a
+# measured one, and no code left unmeasured was estimated within MARGIN of beating it; a search
+# that would need a trial more than TRIALS allows prints search_open = 1 and the bench fails.
+# Every code is measured in a transient of its own that wakes the macro with that code held and
+# runs for SEARCH_TIME, about where a trial ended in the successive-approximation search that
+# came before (650 to 1100 us, a wake-up and 150 us code steps); code 8's transient also gives
+# the taps, the untrimmed output and vref at the end of the wake-up. The search ends as soon as
+# no code is wanted. The check wakes the macro again at 27, 0 and 70 C with the chosen code held,
+# and a last wake-up at 27 C repeats the search's vref for DR-7. No figure follows a code step
+# inside a transient: KLU keeps the pivot order of its last full factorization, which a step of
+# the tree's switches can leave unfit, so that Newton fails at 0.5 us steps (doc/failures.md, tt
+# sample 7). Against that search with 0.5 us steps, the 27 C check continuing its transient,
+# every code was the same and every check point within 0.11 mV (tt and ss_cold samples 1 and 2,
+# ff_hot sample 1); tt sample 7, where that bench stopped in its check, chose code 7 as its
+# search had.
 WAKE = 500e-6          # enables at 10 us
-CODE_TIME = 150e-6     # a code step of up to 4 codes
+SEARCH_TIME = 800e-6   # each searched code's figure is the mean over its last 20 us
 VIN_TIME = 200e-6      # after vin arrives at its level
 LOAD_TIME = 300e-6
 WINDOW = 20e-6         # each figure is the mean over the last 20 us of its interval
 EDGE = 1e-6
-MAX_STEP = 0.5e-6      # 1 us steps stopped 2 of 18 runs at a resume or an edge
-TRIALS = 5             # code 8, bits 2 to 0, the result's neighbour
+MAX_STEP = 1e-6        # see doc/failures.md, trim search cost
+TRIALS = 3             # code 8, then up to two codes more
+MARGIN = 2e-3          # estimates from a measured code one step away were within 0.2 mV
 STORAGE_TAU = 100e-6   # bench supply, 1 kohm into 100 nF
 CHECK_POINTS = [(2.3, 20e-6), (2.3, 1e-6), (1.6, 1e-6), (1.6, 20e-6), (3.0, 20e-6), (3.0, 1e-6)]
 CHECK_TEMPS = (27, 0, 70)
+TAPS = 16
 
 
 def _steps(levels, times):
@@ -120,11 +135,6 @@ def _supply_steps(levels, times):
     return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
 
 
-def search_times():
-    """End of each trial: the wake-up with code 8, then a code step each."""
-    return [WAKE + CODE_TIME * trial for trial in range(TRIALS)]
-
-
 def check_times(start, first):
     """End of each check point from start, the first held for first and each later one until settled."""
     times, now = [], start
@@ -141,11 +151,6 @@ def check_times(start, first):
     return times
 
 
-def search_check_times():
-    """Check points of the 27 C transient, after the search, with the code and the load stepped at once."""
-    return check_times(search_times()[-1], max(CODE_TIME, LOAD_TIME))
-
-
 def supply_and_load(times, first_levels=()):
     """PWL points of the source and the load setting through the check points."""
     vins = [level[0] for level in first_levels] + [vin for vin, _ in CHECK_POINTS]
@@ -154,19 +159,12 @@ def supply_and_load(times, first_levels=()):
 
 
 def trim_bench(env, check):
-    """The macro with its trim pins, supply and load; the search sets the pins while it runs."""
-    search = search_times()
-    if check:
-        times = [search[-1]] + search_check_times()
-        supply, load = supply_and_load(times, [(TRIM_VIN, TRIM_LOAD_A)])
-    else:
-        times = search
-        supply, load = f"0 {TRIM_VIN} 1 {TRIM_VIN}", f"0 {TRIM_LOAD_A} 1 {TRIM_LOAD_A}"
+    """The macro with its trim pins, supply and load; the search sets the pins before each run."""
+    supply, load = f"0 {TRIM_VIN} 1 {TRIM_VIN}", f"0 {TRIM_LOAD_A} 1 {TRIM_LOAD_A}"
     lines = [deck_head(env, "Perlow trim search" + (" and trimmed output" if check else ""))]
     lines.append(".csparam vlogic_level={vlogic}")
     # the fallback operating point leaves vin anywhere from 0.2 to 1.2 V: start it at its level
     lines.append(f".ic v(vin)={TRIM_VIN}")
-    lines.append(f".csparam trim_stop={times[-1]:.6g}")
     lines.append("""
 * SUPPLY AND LOGIC
 xsupply src vin 0 bench_supply
@@ -189,99 +187,116 @@ xload vout 0 iset bench_load
     return "\n".join(lines)
 
 
-def _set_code(code, at):
-    """Control lines that move the trim pins to code (an expression) with edges at time at.
-
-    A paused transient stops up to one step past its stop time, so the edges start 2 us after it."""
+def _hold_code(code):
+    """Control lines that hold the trim pins at code (an expression) from time 0."""
     lines = []
     for bit in (3, 2, 1, 0):
-        lines += [f"let old = pins[{bit}]",
-                  f"let new = (floor(({code})/{2 ** bit}) - 2*floor(({code})/{2 ** (bit + 1)}))*vlogic_level",
-                  f"alter @vbit{bit}[pwl] = [ 0 $&old {at:.6g} $&old {at + EDGE:.6g} $&new ]",
-                  f"let pins[{bit}] = new"]
+        lines += [f"let new = (floor(({code})/{2 ** bit}) - 2*floor(({code})/{2 ** (bit + 1)}))*vlogic_level",
+                  f"alter @vbit{bit}[pwl] = [ 0 $&new 1 $&new ]"]
     return lines
 
 
-def _run_to(end, last):
-    """Control lines that let the transient run on to end, or to its stop time if last."""
-    lines = ["delete all"]
-    if not last:
-        lines.append(f"stop when time > {end:.6g}")
-    return lines + ["resume"]
+def saved():
+    """The vectors that the search and the check read: the rest of the circuit is not kept."""
+    taps = " ".join(f"v(xdut.xdiv.tap{tap})" for tap in range(TAPS))
+    return f"save v(vout) v(xdut.vref) {taps}"
+
+
+def _nearest_codes():
+    """Control lines that set best, the measured code nearest 1.2 V (a tie keeps the lower), and
+    next, the unmeasured code whose estimate from best is nearest 1.2 V, and whether it is wanted."""
+    target = TARGET_V
+    return ["let best = -1", "let next = -1", "let code = 0", f"while code lt {TAPS}",
+            "  if outputs[code] ge 0",
+            "    if best lt 0", "      let best = code", "    end",
+            f"    if abs(outputs[code] - {target}) lt abs(outputs[best] - {target})", "      let best = code", "    end",
+            "  end", "  let code = code + 1", "end",
+            "let code = 0", f"while code lt {TAPS}",
+            "  if outputs[code] lt 0",
+            "    let estimates[code] = outputs[best]*taps[best]/taps[code]",
+            "    if next lt 0", "      let next = code", "    end",
+            f"    if abs(estimates[code] - {target}) lt abs(estimates[next] - {target})", "      let next = code", "    end",
+            "  end", "  let code = code + 1", "end",
+            "let wanted = 0",
+            "if next ge 0",
+            f"  if abs(estimates[next] - {target}) lt abs(outputs[best] - {target}) + {MARGIN:.6g}",
+            "    let wanted = 1", "  end", "end"]
+
+
+def _measure_code(first):
+    """Control lines of one searched code's transient: trial held on the pins from power-down,
+    its output at the end of SEARCH_TIME; code 8's, first, also gives the taps, vref and the
+    untrimmed output at the end of the wake-up."""
+    lines = ["delete all"] + _hold_code("kept[3]")
+    lines += [f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {SEARCH_TIME:.6g} 0 {MAX_STEP:.3g}",
+              "let trial = kept[3]"]
+    if first:
+        window = f"from={WAKE - WINDOW:.6g} to={WAKE:.6g}"
+        lines += [f"meas tran vref_search avg v(xdut.vref) {window}", "let kept[0] = vref_search",
+                  f"meas tran vuntrimmed avg v(vout) {window}", "let kept[4] = vuntrimmed"]
+        for tap in range(TAPS):
+            lines += [f"meas tran vtap avg v(xdut.xdiv.tap{tap}) {window}", f"let taps[{tap}] = vtap"]
+    lines += [f"meas tran vcode avg v(vout) from={SEARCH_TIME - WINDOW:.6g} to={SEARCH_TIME:.6g}",
+              "let outputs[$&trial] = vcode"]
+    return lines + _nearest_codes()
 
 
 def search_control():
     """Control lines of the search at 27 C, 2.3 V and 10 uA, ending with the code nearest 1.2 V.
 
     Results that later plots read live in vectors made before the first analysis: outputs holds
-    each measured code's vout (-1 where not measured), pins the trim pins' levels; kept[0] is vref
-    at 27 C and 2.3 V in the search, the figure that must not move while the sample is kept
-    (kept[2] is the same figure after the check, in a transient of its own), and kept[1] the
-    chosen code."""
-    ends = search_times()
-    lines = ["let outputs = vector(16)*0 - 1", "let pins = vector(4)*0", "let pins[3] = vlogic_level",
-             "let kept = vector(3)", "let points = vector(18)", "let trial = 8", "let result = 0",
-             f"option temp = {TRIM_TEMP}", f"stop when time > {ends[0]:.6g}", f"tran 1u $&trim_stop 0 {MAX_STEP:.3g}"]
-
-    # code 8 through the wake-up, then bits 2, 1 and 0, then the neighbour
-    for index, end in enumerate(ends[:-1]):
-        lines += [f"meas tran vcode avg v(vout) from={end - WINDOW:.6g} to={end:.6g}",
-                  "let outputs[$&trial] = vcode",
-                  f"if vcode le {TARGET_V}", "  let result = trial", "end"]
-        if index == 0:
-            lines += [f"meas tran vref_search avg v(xdut.vref) from={end - WINDOW:.6g} to={end:.6g}",
-                      "let kept[0] = vref_search"]
-        if index < 3:
-            lines.append(f"let trial = result + {2 ** (2 - index)}")
-        else:
-            # the result and the code above it: whichever of them is not measured yet
-            lines += ["let trial = result + 1",
-                      "if result eq 15", "  let trial = 15", "end",
-                      "if outputs[trial] ge 0", "  let trial = result", "end"]
-        lines += _set_code("trial", end + 2 * EDGE)
-        lines += _run_to(ends[index + 1], last=False)
-    lines += [f"meas tran vcode avg v(vout) from={ends[-1] - WINDOW:.6g} to={ends[-1]:.6g}",
-              "let outputs[$&trial] = vcode"]
-
-    # the nearer of the result and the code above it; a tie keeps the lower code
-    lines += ["let chosen = result", "if result lt 15", "  let above = result + 1",
-              f"  if abs(outputs[above] - {TARGET_V}) lt abs(outputs[result] - {TARGET_V})",
-              "    let chosen = above", "  end", "end",
-              "let kept[1] = chosen", "let vout_untrimmed_v = outputs[8]",
-              "print outputs", "print vout_untrimmed_v chosen"]
+    each measured code's vout (-1 where not measured), taps each tap's voltage at code 8,
+    estimates the outputs estimated from the nearest measured code; kept[0] is vref at 27 C and
+    2.3 V in the search, the figure that must not move while the sample is kept (kept[2] is the
+    same figure after the check, in a transient of its own), kept[1] the chosen code, kept[3] the
+    code being measured and kept[4] the untrimmed output, code 8's at the end of the wake-up, the
+    interval that DR-7 repeats."""
+    lines = [f"let outputs = vector({TAPS})*0 - 1", f"let taps = vector({TAPS})", f"let estimates = vector({TAPS})*0 - 1",
+             "let kept = vector(5)", "let kept[3] = 8", f"let points = vector({len(CHECK_POINTS) * len(CHECK_TEMPS)})"]
+    lines += _measure_code(first=True)
+    # each further code only if one is wanted, nested in the one before: the search ends there
+    for _ in range(TRIALS - 1):
+        lines += ["if wanted gt 0", "let kept[3] = next"] + _measure_code(first=False)
+    lines += ["end"] * (TRIALS - 1)
+    lines += ["let chosen = best", "let search_open = wanted", "let kept[1] = chosen", "let vout_untrimmed_v = kept[4]",
+              "print outputs", "print estimates", "print vout_untrimmed_v chosen search_open"]
     return "\n".join(lines) + "\n"
 
 
 def check_control():
-    """Control lines of the check: the chosen code over 0, 27 and 70 C, input and load."""
-    search_end = search_times()[-1]
-    lines = _set_code("kept[1]", search_end + 2 * EDGE) + _run_to(None, last=True)
+    """Control lines of the check: the chosen code over 27, 0 and 70 C, input and load, each
+    temperature a new transient from power-down with the chosen code held. At 0 and 70 C the
+    macro wakes at the first point; at 27 C it wakes at 2.3 V and 10 uA and the points follow
+    at the times they had when the check continued the search's transient."""
+    lines = []
     for block, temperature in enumerate(CHECK_TEMPS):
         if temperature == TRIM_TEMP:
-            ends = search_check_times()
+            # the search's timeline: 2.3 V and 10 uA for SEARCH_TIME, then the points
+            ends = check_times(SEARCH_TIME, LOAD_TIME)
+            supply, load = supply_and_load([SEARCH_TIME] + ends, [(TRIM_VIN, TRIM_LOAD_A)])
         else:
-            # a new transient from power-down, waking at the first point with the chosen code held
             ends = check_times(0, WAKE)
             supply, load = supply_and_load(ends)
-            lines += [f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
-            for bit in (3, 2, 1, 0):
-                lines += [f"let old = pins[{bit}]", f"alter @vbit{bit}[pwl] = [ 0 $&old 1 $&old ]"]
-            lines += [f"option temp = {temperature}", f"tran 1u {ends[-1]:.6g} 0 {MAX_STEP:.3g}"]
+        lines += ["delete all", f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
+        lines += _hold_code("kept[1]")
+        lines += [f"option temp = {temperature}", saved(), f"tran 1u {ends[-1]:.6g} 0 {MAX_STEP:.3g}"]
         for index, end in enumerate(ends):
             vin, load = CHECK_POINTS[index]
             lines += [f"meas tran vpoint avg v(vout) from={end - WINDOW:.6g} to={end:.6g}",
                       f"let points[{len(CHECK_POINTS) * block + index}] = vpoint",
                       f"echo point {temperature} C {vin} V {load * 1e6:g} uA $&vpoint"]
 
-    # DR-7: the search's first interval once more (code 8, 27 C, 2.3 V, 10 uA, from power-down),
-    # in a transient of its own, so that a mismatch sample redrawn by a new analysis would show
-    # against the search's vref
+    # DR-7: the search's first transient once more (code 8, 27 C, 2.3 V, 10 uA, from power-down,
+    # the same length and steps), so that a mismatch sample redrawn by a new analysis would show
+    # against the search's vref; a shorter run differed by up to 0.6 uV (tt, 10 samples), which
+    # signoff reads as a figure not printed in mV
+    lines.append("delete all")
     for bit in (3, 2, 1, 0):
         level = "$&vlogic_level" if bit == 3 else "0"
         lines.append(f"alter @vbit{bit}[pwl] = [ 0 {level} 1 {level} ]")
     lines += [f"alter @vsource[pwl] = [ 0 {TRIM_VIN} 1 {TRIM_VIN} ]",
               f"alter @isetting[pwl] = [ 0 {TRIM_LOAD_A:.6g} 1 {TRIM_LOAD_A:.6g} ]",
-              f"option temp = {TRIM_TEMP}", f"tran 1u {WAKE:.6g} 0 {MAX_STEP:.3g}",
+              f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {SEARCH_TIME:.6g} 0 {MAX_STEP:.3g}",
               f"meas tran vref_check avg v(xdut.vref) from={WAKE - WINDOW:.6g} to={WAKE:.6g}",
               "let kept[2] = vref_check"]
     lines += ["let vout_min_v = vecmin(points)", "let vout_max_v = vecmax(points)",
@@ -294,7 +309,15 @@ def chosen_code(env):
     """The trim search alone, run as the trim bench runs it: the code nearest 1.2 V at 27 C and 2.3 V."""
     deck = trim_bench(env, check=False) + ".control\n" + search_control() + ".endc\n.end\n"
     text = run_ngspice(deck, "trim", env["folder"])
-    return int(round(printed_values(text, ["chosen"])["chosen"]))
+    return searched_code(text)
+
+
+def searched_code(text):
+    """The chosen code from a search's log; a search that needed more trials than it has fails."""
+    values = printed_values(text, ["chosen", "search_open"])
+    if values["search_open"]:
+        raise BenchError("the trim search left a code within its margin unmeasured: it needs another trial")
+    return int(round(values["chosen"]))
 
 
 def held_code(code):
