@@ -114,22 +114,28 @@ def bench():
     moving = crossing(time, vout, 0.02 * final, "rise", after=pass_en_at)
     near = crossing(time, vout, 0.98 * final, "rise", after=moving)
 
+    # ready falls in the dropout only if vout leaves the window long enough for pgood to fall: at
+    # ff_hot the rail falls from 3.0 V and vout may stay inside it. The rows below judge vout at
+    # every rise of ready and wherever ready is high, whichever way the dropout went.
+    falls = crossings(time, data["ready"], half, "fall")
+    dropout_falls = falls[(falls > DROPOUT) & (falls < RAIL_LOST)]
+    expected_falls = 2 + len(dropout_falls)
+    if len(falls) < expected_falls:
+        raise MeasureError(f"ready fell {len(falls)} times in the burst, not {expected_falls} or more "
+                           f"({'dropout, ' if len(dropout_falls) else ''}rail lost, enable low)")
+
     # ready may only rise over an output inside the window
     rises = crossings(time, data["ready"], half, "rise")
-    if len(rises) < 4:
-        raise MeasureError(f"ready rose {len(rises)} times in the burst, not 4 (wake, after the dropout, rail back, "
-                           "second wake)")
+    expected_rises = 3 + (1 if len(dropout_falls) else 0)
+    if len(rises) < expected_rises:
+        raise MeasureError(f"ready rose {len(rises)} times in the burst, not {expected_rises} (wake, "
+                           f"{'after the dropout, ' if len(dropout_falls) else ''}rail back, second wake)")
     ready_rise_vout = min(float(np.interp(rise, time, vout)) for rise in rises)
 
     # ready may stand over an output under the window only for pgood's own delay: the lowest vout
     # READY_DELAY before any instant at which ready is high
-    falls = crossings(time, data["ready"], half, "fall")
-    if len(falls) < 3:
-        raise MeasureError(f"ready fell {len(falls)} times in the burst, not 3 or more (dropout, rail lost, "
-                           "enable low)")
     high = np.concatenate([time[(data["ready"] > half) & (time >= READY_FROM)], falls[falls >= READY_FROM]])
     ready_vout_min = float(np.interp(high - READY_DELAY, time, vout).min())
-    dropout_ready = crossing(time, data["ready"], half, "fall", after=DROPOUT)
     second_enable = crossing(time, data["en"], half, "rise", after=ENABLE_LOW)
     second_ready = crossing(time, data["ready"], half, "rise", after=second_enable)
 
@@ -147,7 +153,8 @@ def bench():
         "ready_rise_vout_v": ready_rise_vout,
         "ready_rises": len(rises),
         "ready_vout_min_v": ready_vout_min,
-        "dropout_ready_fall_us": (dropout_ready - DROPOUT) * 1e6,
+        "dropout_ready_falls": len(dropout_falls),
+        "dropout_vout_min_v": peak(time, vout, DROPOUT, RAIL_LOST, "min")[1],
         "second_ready_us": (second_ready - second_enable) * 1e6,
     })
 

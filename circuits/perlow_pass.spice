@@ -46,11 +46,14 @@ xbsinko gate bsink gnd gnd sg13_hv_nmos w=1u l=0.5u m=4     ; about 16 x the dio
 * INPUT-SLOPE FEEDFORWARD
 * When vin moves, the gate must follow it at Cc dvin/dt (70 nA at the bench's 14 mV/us), which
 * the loop gives only at a large error. Two capacitors sense the slope and mirrors return
-* 8 x 0.54 pF, about 85% of Cc, to the gate: a rising vin is held by xffcu against the up
-* diode, a falling vin pulls vfall down under a common-gate device. Each side idles at 0.6 nA
-* so that it answers within a few microseconds.
+* 9 x 0.54 pF, 97% of Cc, to the gate: a rising vin is held by xffcu against the up diode, a
+* falling vin pulls vfall down under a common-gate device. Each side idles at 1.2 nA so that it
+* answers within a few microseconds: at 0.6 nA the fall side lagged a 30 mV/us fall (the top
+* bench's dropout at ff_hot) by some 8 us and vout dipped to 1.100 V with ready high; at 1.2 nA
+* and 97% it held 1.132 V, and the events deck at tt read a 55 mV dip against 86 mV. (With the
+* sides' idles uncoupled, 95% had rung: 69 mV at tt.)
 * Each side's sensing node is left behind by a move the other way: a rise lifts vfall, a fall
-* leaves vup above vin, and a 0.6 nA sink alone took 2 to 8 ms to bring either back. While one
+* leaves vup above vin, and the sinks alone (then 0.6 nA) took 2 to 8 ms to bring either back. While one
 * side idled and the other did not, their idle outputs no longer cancelled: vout sat 13 mV low
 * after start-up and fb 16 mV above vref after a fall (1 uA, tt), and a burst from a sagged rail
 * found the up side off. Now vup's sink is a copy of the fall side's current, so the two sides
@@ -61,15 +64,15 @@ xbsinko gate bsink gnd gnd sg13_hv_nmos w=1u l=0.5u m=4     ; about 16 x the dio
 xffcu vup gnd cap_cmim w=19u l=19u                         ; 0.54 pF
 xffud vup vup vin vin sg13_hv_pmos w=1u l=2u
 xffus vup fsink gnd gnd sg13_hv_nmos w=1u l=2u            ; the fall side's current
-xffuo gate vup vin vin sg13_hv_pmos w=1u l=2u m=8
+xffuo gate vup vin vin sg13_hv_pmos w=1u l=2u m=9
 xffcd vin vfall cap_cmim w=19u l=19u                       ; 0.54 pF
 xffcg fall nbf vfall gnd sg13_hv_nmos w=4u l=4u            ; vfall idles near 0.1 V
-xffds vfall nbf gnd gnd sg13_hv_nmos w=0.3u l=10u          ; 0.6 nA idle
+xffds vfall nbf gnd gnd sg13_hv_nmos w=0.6u l=10u          ; 1.2 nA idle
 xffclamp vfall vfall gnd gnd sg13_hv_nmos w=0.3u l=1u     ; vfall's return from a rise
 xfffd fall fall vin vin sg13_hv_pmos w=1u l=2u
 xfffm fsink fall vin vin sg13_hv_pmos w=1u l=2u
 xffsd fsink fsink gnd gnd sg13_hv_nmos w=1u l=2u
-xffso gate fsink gnd gnd sg13_hv_nmos w=1u l=2u m=8
+xffso gate fsink gnd gnd sg13_hv_nmos w=1u l=2u m=9
 
 * FILTERED NBIAS
 * The reference's start-up kick (perlow_iref) throws nbias to about 0.66 V for a microsecond at

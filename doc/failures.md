@@ -286,3 +286,30 @@ gate at up to 67 mV/us, four times vin's slope; the gate overshot, vout fell und
 and the boost's two sides took turns. Fix: the up side's output halved (8 times); with the
 feedforward mend above, 1.120 V, and 1.128 V with the replica dead zone. A quarter (4 times)
 gave 1.142 V but a release rise of 69 mV; the down side halved as well gave 1.110 V.
+
+## Load release: attempts on the rise after 20 to 1 uA (row load_release_rise)
+Figures are the rise of vout over its settled value after the release, extracted core, events
+bench at the trimmed code (tt / ss_cold / ff_hot).
+1. Slew boost, feedforward and clamp (2b0db7f): 52.5 mV at ss_cold in a development run and
+   73.1 mV at ff_hot in CI; the row was never met at every corner.
+2. The up side's output halved, the dead zone from a local replica and the feedforward's idles
+   coupled (a2eb774): 60.7 / 65.6 / 61.6 mV (development runs; tt from the events deck at code 7).
+   The halving was needed for line_burst_low, the replica for the loop's mismatch at ss_cold.
+3. The dead zone narrowed from 0.65 to 0.625 of the tail (sources 2.5/8 um): 51.8 mV at tt, but
+   mismatch sample 2 at ss_cold and 1 uA then held the boost's diode at 275 mV while the loop
+   regulated (89 mV at 0.65); not kept. The release needs the up side's edge nearer than the
+   mismatch of the dead zone allows.
+
+## ready high over a dip under the window at ff_hot
+The clean-clone run of .ci/run at 777962c stopped the top bench at ff_hot: ready rose 3 times,
+not 4, because the 60 us source dropout no longer took pgood down. The rail falls there from
+3.0 V at 30 mV/us; vout dipped to 1.0995 V at 7 us into the dropout and sat at 1.13 to 1.145 V,
+near pgood's falling trip, so ready stayed high over a dip 20 mV under the window (row
+ready_valid allows only pgood's 16 us). Cause: the feedforward's fall side idled at 0.6 nA and
+needed its common-gate device's source some 0.25 V lower before it carried the fall's current,
+about 8 us of lag at that slope; vref itself fell by 33 mV during the fall. A deck of that
+dropout alone at ff_hot (code 11, development runs): 1.100 V as committed; a stronger boost sink
+(6 for 4) 1.100 V; a narrower down-side dead zone 1.103 V; the feedforward at 97% 1.105 V;
+the feedforward idling at 1.2 nA 1.123 V (1.8 nA 1.120 V, 2.4 nA 1.118 V); 1.2 nA and 97%
+together 1.132 V, kept. On the events deck at tt and code 7 the same change took the fall dip
+from 86 to 55 mV and the lowest vout after the sagged burst from 1.128 to 1.136 V.
