@@ -61,6 +61,11 @@ xbsinko gate bsink gnd gnd sg13_hv_nmos w=1u l=0.5u m=4     ; about 16 x the dio
 * (10 nA there at tt; 0.45 V at ff_hot, 0.65 V at ss_cold), from where it returns in about 400 us.
 * That diode conducts under 2 pA at vfall's 0.1 V idle; a low-Vt one clamped lower but drew
 * 0.9 nA at idle at tt (34 nA at ff_hot), which the fall side mirrored onto the gate.
+* At a wake-up the rail's rise left vfall at the diode, and when it returned some 300 us later
+* the fall side's idle output arrived at once while vup still slewed down to its own: at 1.2 nA
+* that imbalance lifted vout by 27 mV, 800 us into the wake at ss_cold (top bench, wake 579 us).
+* So vfall is held at 0 V while the bias-good sense reads no bias; released, it rises to its
+* idle within microseconds, and both sides are idling before bias_ok lets the gate go.
 xffcu vup gnd cap_cmim w=19u l=19u                         ; 0.54 pF
 xffud vup vup vin vin sg13_hv_pmos w=1u l=2u
 xffus vup fsink gnd gnd sg13_hv_nmos w=1u l=2u            ; the fall side's current
@@ -69,6 +74,7 @@ xffcd vin vfall cap_cmim w=19u l=19u                       ; 0.54 pF
 xffcg fall nbf vfall gnd sg13_hv_nmos w=4u l=4u            ; vfall idles near 0.1 V
 xffds vfall nbf gnd gnd sg13_hv_nmos w=0.6u l=10u          ; 1.2 nA idle
 xffclamp vfall vfall gnd gnd sg13_hv_nmos w=0.3u l=1u     ; vfall's return from a rise
+xffrst vfall sense gnd gnd sg13_hv_nmos w=0.5u l=1u       ; vfall at 0 V until the bias is good
 xfffd fall fall vin vin sg13_hv_pmos w=1u l=2u
 xfffm fsink fall vin vin sg13_hv_pmos w=1u l=2u
 xffsd fsink fsink gnd gnd sg13_hv_nmos w=1u l=2u

@@ -313,3 +313,15 @@ dropout alone at ff_hot (code 11, development runs): 1.100 V as committed; a str
 the feedforward idling at 1.2 nA 1.123 V (1.8 nA 1.120 V, 2.4 nA 1.118 V); 1.2 nA and 97%
 together 1.132 V, kept. On the events deck at tt and code 7 the same change took the fall dip
 from 86 to 55 mV and the lowest vout after the sagged burst from 1.128 to 1.136 V.
+
+## Wake-up stretched by the feedforward's restart at ss_cold
+The clean-clone run of .ci/run at 1e973bc read a wake-up of 579 us at ss_cold (at most 500 us);
+the top bench's output rose by 27 mV some 800 us into the burst with no event outside. Cause:
+the rail's rise at wake-up left vfall at its diode (0.65 V at ss_cold); when it returned, about
+300 us later, the fall side's idle output (9 x 1.2 nA) arrived at once while vup slewed down to
+its own idle on 1.2 nA, and the gate was pulled down until it did. With the 0.6 nA idle of
+a2eb774 the same lift stayed inside the 2% band (wake 289 us). Fix: vfall is held at 0 V while
+the bias-good sense reads no bias, so both sides idle before the gate is let go. Top bench after
+the fix (development runs): 289 us at ss_cold, 244 us at tt. In the loop bench's mismatch samples
+at ss_cold, outside the rows, sample 2 then held the boost's diode at 417 mV (phase margin
+58.7 deg): the feedforward's doubled idle doubles its sides' mismatch at the gate.
