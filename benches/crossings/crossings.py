@@ -156,11 +156,16 @@ def main():
             for name in names:
                 value = figures.get((bench, name))
                 outcome, open_row = None, ""
+                # a figure judged by several rows (the loop's margin, nominal and over mismatch)
+                # shows the first row it missed, or else any row it met
                 for row in by_figure.get(f"{bench}.{name}", []):
                     if row in rows:
-                        outcome = rows[row]
-                        open_row = f" (row {row} stands in signoff/pending)" if row in pending else ""
                         limits.setdefault((bench, name), set()).add(f"{rows[row][1]} ({row})")
+                        if outcome is None or (outcome[0].startswith("met") and not rows[row][0].startswith("met")):
+                            outcome = rows[row]
+                            open_row = f" (row {row} stands in signoff/pending)" if row in pending else ""
+                            if not outcome[0].startswith("met"):
+                                open_row = f" (row {row})" + (" stands in signoff/pending" if row in pending else "")
                 table[(bench, name, corner)] = cell(value, outcome)
                 if value is None or (outcome and not outcome[0].startswith("met")):
                     limit = f", limit {outcome[1]}" if outcome and outcome[1] else ""

@@ -51,44 +51,55 @@ as soon as pgood falls and raises it again after three good samples.
 
 ## Results
 
-The CI run of this commit (`signoff run signoff/perlow.toml` through `.ci/run`) had not finished
-when this page was written, so each figure below names the run that made it. Every run used
-the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C), with the core
-(reference, diode, OTA and Miller capacitor) as its extracted layout and the other blocks as
-schematics with estimated wire loads. "CI tt samples" are the finished trim runs of that CI run
-(tt, 8 of 10 fixed-seed samples); "sim" is `signoff sim signoff/perlow.toml BENCH --corner C`
-on this design.
+Every figure below comes from one clean-clone run of `.ci/run` at commit 8edf0b5 on this machine
+(8 cores, 21.7 minutes; 143 core-minutes of CPU in all, both configurations, tests and the GDS
+included), with the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C). The
+core (reference, diode, OTA and Miller capacitor) is its extracted layout; the other blocks are
+schematics with estimated wire loads. Its verdicts: SIGNOFF OPEN for signoff/perlow.toml (every
+failure on the pending list) and SIGNOFF PASS for signoff/perlow_core.toml. The worst value over
+the corners, and samples where a row has them, is given.
 
-| row | limit | result | run |
-|---|---|---|---|
-| quiescent current, 10 uA, 1.8 V | at most 400 nA | 328 nA | sim iq, tt |
-| output after trim, 0-70 C, 1.6-3.0 V, 1-20 uA | 1.12 to 1.28 V | 1.172 to 1.238 V | CI tt samples |
-| untrimmed output (code 8, 27 C, 2.3 V), reported | none | 1.156 to 1.224 V | CI tt samples |
-| input falling 3.0 to 1.6 V, dip (project row) | at most 60 mV | 76.3 mV, missed (pending) | sim events, ss_cold |
-| load released 20 to 1 uA, rise (project row) | at most 60 mV | 52.5 mV | sim events, ss_cold |
-| burst to 3.0 V from 1.6 V or 1.15 V at 1 uA (project row) | at most 1.28 V | 1.301 V, missed (pending) | sim events, ss_cold |
-| lowest vout after such a burst (project row) | at least 1.12 V | 1.146 V | sim events, ss_cold |
-| phase margin at 1 and 20 uA | at least 45 deg | 63.8 and 86.6 deg at ff_hot; 88.2 deg at tt and 20 uA; at tt and ss_cold and 1 uA the bench's operating point does not regulate and no figure is given (CI fails on it) | sim loop |
-| power-down current | at most 20 nA | 2.5 nA | sim pdn, ff_hot |
-| reference current after start-up, drawn core alone | at least 1 nA | 16.5 nA (20.1 at tt, 26.6 at ff_hot) | signoff run signoff/perlow_core.toml, ss_cold |
-| reference slope, 0 to 70 C (project row) | at most 200 ppm/K | 45.6 ppm/K at ff_hot; 14010 ppm/K at ss_cold, missed (bench fault; CI fails on it) | sim vref |
-| mode changes, highest vout (project row) | at most 1.32 V | 1.793 V, missed (regression; CI fails on it) | sim modes, tt |
-| drawn core: DRC, LVS, area | 0 errors, match | 0 errors, match, 49941 um2 | signoff run signoff/perlow_core.toml |
+| row | limit | result |
+|---|---|---|
+| quiescent current, 10 uA, 1.8 V | at most 400 nA | 355.9 nA (tt) |
+| output after trim, 0-70 C, 1.6-3.0 V, 1-20 uA, 10 samples a corner | 1.12 to 1.28 V | 1.1723 to 1.2398 V |
+| trim code at an end, sample kept (DR-4, DR-7) | none, at most 0.5 mV | none of 30; 0 mV |
+| line regulation, 1.6 to 3.0 V, 10 uA | at most 60 mV | 8.37 mV (ff_hot) |
+| load step 1 to 5 uA (10 us edge), undershoot | at most 300 mV | 58.0 mV (ff_hot) |
+| phase margin at 1 and 20 uA | at least 45 deg | 63.8 deg (ff_hot, 1 uA) |
+| phase margin at 1 uA over 5 mismatch samples (tt) | at least 45 deg | 71.3 deg |
+| wake-up to within 2% | at most 500 us | 289.0 us (ss_cold); 244.1 at tt, 231.5 at ff_hot |
+| power-down current | at most 20 nA | 1.03 nA (ff_hot) |
+| reference current after start-up | at least 1 nA | 16.5 nA (ss_cold) |
+| reference slope, 0 to 70 C | at most 200 ppm/K | 53.1 ppm/K (ss_cold) |
+| OTA transconductance | 0.15 to 0.5 uS | 0.210 to 0.369 uS |
+| mode changes, highest vout | at most 1.32 V | 1.272 V (ss_cold) |
+| input falling 3.0 to 1.6 V, dip | at most 60 mV | 58.6 mV (tt) |
+| load released 20 to 1 uA, rise | at most 60 mV | 65.9 mV (ss_cold), missed, pending |
+| burst to 3.0 V from 1.6 V or 1.15 V at 1 uA, peak | at most 1.28 V | 1.296 V (ss_cold), missed, pending |
+| lowest vout after such a burst | at least 1.12 V | 1.145 V (ss_cold) |
+| pgood falling / rising trip, 5 samples a corner | at least 1.12 V / at most 1.178 V | 1.1282 V / 1.1780 V |
+| vout whenever ready is high, less pgood's 16 us | at least 1.12 V | 1.1305 V (ff_hot) |
+| vout at each rise of ready | at least 1.12 V | 1.1944 V (tt) |
+| boost idle while regulating, nominal and 5 samples (tt) | diode Vsg at most 200 mV | 58.7 mV; 94.7 mV |
+| output noise, 10 Hz to 100 kHz (stretch) | at most 300 uVrms | 428.9 uVrms (ff_hot), missed, printed |
+| dropout at 20 uA (stretch) | at most 250 mV | 97.6 mV (ss_cold) |
+| planted circuit fault (clamp bulk on vout) | caught | caught by line_regulation (617.5 mV at ff_hot) |
+| drawn core: DRC, LVS, start-up alone, area | 0 errors, match | 0 errors, match, 16.5 nA, 49941 um2 |
 
-The first cut's figures at all three corners (schematic) stand in the previous version of this
-page; the rows not listed here were not rerun on this design before the page was written.
+The wake-up's parts in the same run (top bench): en through the synchroniser 81.5 us, the
+reference count 122.1 us, the gate's slew from vin to conduction 12.5 / 27.8 / 4.1 us and the
+output's slew to 98% 28.0 / 57.6 / 10.3 us at tt / ss_cold / ff_hot; the rest of the settling
+0 / 0 / 13.5 us. The synchroniser and the count are the sequencer's and the same at every
+corner; the margin to 500 us lies in them.
 
 ![Whole circuit with its sequencer through one burst at tt](doc/burst.png)
 
-The plot is the whole circuit with its sequencer at tt (`make main`, from the first cut's
-schematic; not redrawn for this commit): the rail rises, en wakes the regulator, the load steps
-from 10 to 20 uA and back, the rail is lost and returns with en high, en falls, a second wake-up
-follows and the rail goes down.
-
-The top bench now prints the wake-up's parts (wake_sync_us, wake_reference_us, wake_gate_us,
-wake_output_us, wake_settle_us): en through the synchroniser, the reference count, the gate's
-slew from vin to conduction, the output's slew to 98% and the rest of its settling. No run of
-this design had printed them when this page was written.
+The plot is the whole circuit with its sequencer at tt (`make figures`, a `make main` run at
+1e973bc, whose pass block differs from 8edf0b5's only in holding vfall at 0 V before the bias is
+good): the rail rises, en wakes the regulator, the load steps from 10 to 20 uA and back, a 60 us
+source dropout drops pgood and ready, the rail is lost and returns with en high, en falls, a
+second wake-up follows and the rail goes down.
 
 ![The drawn core: reference, diode and R2, OTA and the 5 pF Miller capacitor](doc/perlow_core_layout.png)
 
@@ -97,11 +108,13 @@ zero DRC errors in the kit's deck, an LVS match and the start-up row on the extr
 alone; its planted layout fault (one K unit's drain on nbias) is caught by LVS.
 
 The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints, with
-their best figures. On the extracted core two large-signal rows stay open after three recorded
-attempts each (doc/failures.md): the burst from a rail sagged to 1.15 V at ss_cold and the dip
-while the input falls, where the reference itself dips with vin. The transient benches start in
-power-down, and signoff notes that their first operating point converged only through ngspice's
-transient fallback; every figure is taken after the enables rise and the circuit settles.
+their figures: the burst peak and the load release after three recorded attempts each
+(doc/failures.md), the output noise (a stretch row), the boost's idle under mismatch at corners
+the rows do not hold it at, one crossing, and the model, logic and flow views and the datasheet,
+not built yet. The crossing runs (doc/crossings.md, `make crossings`) are of 1e973bc. The
+transient benches start in power-down, and signoff notes that their first operating point
+converged only through ngspice's transient fallback; every figure is taken after the enables
+rise and the circuit settles.
 
 ## Set-up and use
 
@@ -124,11 +137,9 @@ repository. `signoff run signoff/perlow.toml` runs every bench at every corner a
 figure to the specification's locked rows (signoff/perlow.limits.toml) and the project's own
 rows for the design review (doc/design_review.rst). Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, not signed off: the model, the
-logic bench and reset test and the flow are not built and two large-signal rows are unmet, each
-in `signoff/pending`. Three rows that the first cut met miss on this design and are not listed
-there, so the run ends SIGNOFF FAIL until they are mended: mode_peak, vref_slope at ss_cold and
-phase_margin at 1 uA (tt and ss_cold), whose bench finds no regulating operating point. `signoff run
-signoff/perlow_core.toml` signs off the drawn core (kind analog) on its own.
+logic bench and reset test and the flow are not built, and two large-signal rows are unmet after
+three attempts each, all in `signoff/pending`. `signoff run signoff/perlow_core.toml` signs off
+the drawn core (kind analog) on its own; it ends SIGNOFF PASS.
 
 ## Where the design departs from the specification's words
 
