@@ -290,10 +290,7 @@ def check_control():
     # the same length and steps), so that a mismatch sample redrawn by a new analysis would show
     # against the search's vref; a shorter run differed by up to 0.6 uV (tt, 10 samples), which
     # signoff reads as a figure not printed in mV
-    lines.append("delete all")
-    for bit in (3, 2, 1, 0):
-        level = "$&vlogic_level" if bit == 3 else "0"
-        lines.append(f"alter @vbit{bit}[pwl] = [ 0 {level} 1 {level} ]")
+    lines += ["delete all"] + _hold_code("8")
     lines += [f"alter @vsource[pwl] = [ 0 {TRIM_VIN} 1 {TRIM_VIN} ]",
               f"alter @isetting[pwl] = [ 0 {TRIM_LOAD_A:.6g} 1 {TRIM_LOAD_A:.6g} ]",
               f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {SEARCH_TIME:.6g} 0 {MAX_STEP:.3g}",

@@ -163,9 +163,10 @@ def main():
                         limits.setdefault((bench, name), set()).add(f"{rows[row][1]} ({row})")
                         if outcome is None or (outcome[0].startswith("met") and not rows[row][0].startswith("met")):
                             outcome = rows[row]
-                            open_row = f" (row {row} stands in signoff/pending)" if row in pending else ""
-                            if not outcome[0].startswith("met"):
-                                open_row = f" (row {row})" + (" stands in signoff/pending" if row in pending else "")
+                            if row in pending:
+                                open_row = f" (row {row} stands in signoff/pending)"
+                            else:
+                                open_row = "" if outcome[0].startswith("met") else f" (row {row})"
                 table[(bench, name, corner)] = cell(value, outcome)
                 if value is None or (outcome and not outcome[0].startswith("met")):
                     limit = f", limit {outcome[1]}" if outcome and outcome[1] else ""

@@ -2,7 +2,7 @@
 
 The block benches run once at the corners that the specification's input, temperature and process ranges allow beyond the three locked ones. They run outside CI, by `make crossings`, from `benches/crossings/perlow_crossings.toml`, which includes signoff/perlow.toml and adds these corners. Every figure is of the drawn core's extracted netlist (reference, diode, OTA and Miller capacitor) beside the other blocks' schematics with estimated wire loads, as in signoff/perlow.toml. A limit is shown where a row of the sign-off configuration applies, and a figure that misses it, or that no run gave, is marked FAIL. `signoff sim --corner` holds every row at the corners it names, so rows that the specification holds at one corner (the power-down current at ff_hot) are shown against their limit here too. The trim and whole-circuit benches (trim, top) and the benches of rows held at one corner (iq, noise, dropout) are not run here. signoff sim exits 1 when a row is missed, and `make crossings` fails while any figure here fails.
 
-Run at commit 1e973bc; table written 2026-12-20 19:11 UTC. The runs, with their exit status and minutes on one core:
+Run at commit 1e973bc; table written 2026-12-20 19:29 UTC. The runs, with their exit status and minutes on one core:
 
     signoff sim benches/crossings/perlow_crossings.toml vref ota startup pdn line loadstep --corner ss_hot_16 -j 1 --out build/crossings/ss_hot_16_blocks    # exit 0, 6.7 min
     signoff sim benches/crossings/perlow_crossings.toml vref ota startup pdn line loadstep --corner ff_cold_30 -j 1 --out build/crossings/ff_cold_30_blocks    # exit 0, 7.1 min
@@ -72,12 +72,12 @@ The mixed corners take the supply and temperature that hurt their slow device mo
 ## Failures
 
 - loop pm_deg at iload=1u, sf_cold_30: **FAIL: 13.453..74.221(sigma 27.1)** (missed on the schematic), limit at least 45 deg (row phase_margin_mismatch)
-- events release_rise_mv, ss_hot_16: **FAIL: 84.207** (missed on the schematic), limit at most 60 mV (row load_release_rise) stands in signoff/pending
-- events vout_line_peak_v, ss_hot_16: **FAIL: 1.2985** (missed on the schematic), limit at most 1.28 V (row line_burst_peak) stands in signoff/pending
-- events release_rise_mv, ff_hot_16: **FAIL: 61.174** (missed on the schematic), limit at most 60 mV (row load_release_rise) stands in signoff/pending
-- events vout_line_peak_v, ff_hot_16: **FAIL: 1.2854** (missed on the schematic), limit at most 1.28 V (row line_burst_peak) stands in signoff/pending
-- events vout_line_peak_v, fs_cold_16: **FAIL: 1.2911** (missed on the schematic), limit at most 1.28 V (row line_burst_peak) stands in signoff/pending
+- events release_rise_mv, ss_hot_16: **FAIL: 84.207** (missed on the schematic), limit at most 60 mV (row load_release_rise stands in signoff/pending)
+- events vout_line_peak_v, ss_hot_16: **FAIL: 1.2985** (missed on the schematic), limit at most 1.28 V (row line_burst_peak stands in signoff/pending)
+- events release_rise_mv, ff_hot_16: **FAIL: 61.174** (missed on the schematic), limit at most 60 mV (row load_release_rise stands in signoff/pending)
+- events vout_line_peak_v, ff_hot_16: **FAIL: 1.2854** (missed on the schematic), limit at most 1.28 V (row line_burst_peak stands in signoff/pending)
+- events vout_line_peak_v, fs_cold_16: **FAIL: 1.2911** (missed on the schematic), limit at most 1.28 V (row line_burst_peak stands in signoff/pending)
 - events fall_dip_mv, sf_cold_30: **FAIL: 82.481** (missed on the schematic), limit at most 60 mV (row line_fall_dip)
-- events vout_line_peak_v, sf_cold_30: **FAIL: 1.2873** (missed on the schematic), limit at most 1.28 V (row line_burst_peak) stands in signoff/pending
-- events release_rise_mv, ff_hot_wcs: **FAIL: 74.018** (missed on the schematic), limit at most 60 mV (row load_release_rise) stands in signoff/pending
-- events vout_line_peak_v, ff_hot_wcs: **FAIL: 1.2936** (missed on the schematic), limit at most 1.28 V (row line_burst_peak) stands in signoff/pending
+- events vout_line_peak_v, sf_cold_30: **FAIL: 1.2873** (missed on the schematic), limit at most 1.28 V (row line_burst_peak stands in signoff/pending)
+- events release_rise_mv, ff_hot_wcs: **FAIL: 74.018** (missed on the schematic), limit at most 60 mV (row load_release_rise stands in signoff/pending)
+- events vout_line_peak_v, ff_hot_wcs: **FAIL: 1.2936** (missed on the schematic), limit at most 1.28 V (row line_burst_peak stands in signoff/pending)
