@@ -1,4 +1,5 @@
-from perlow_command import chosen_code, deck_head, environment, held_code, main, printed_values, report, run_ngspice
+from settled import OPTRAN
+from perlow_command import BenchError, chosen_code, deck_head, environment, held_code, main, printed_values, report, run_ngspice
 
 # EVENT TIMING
 # Each excursion is judged against the mean over the 50 us before its event.
@@ -41,9 +42,6 @@ def events_deck(env, code):
 * 3.0 V, and again from a rail sagged to 1.15 V. Every edge passes the bench's 1 kohm and 100 nF.
 vsource src 0 {source}
 xsupply src vin 0 bench_supply
-* held at the source's level for the operating point: at ff_cold_30 (crossing runs) Newton and
-* ngspice's transient fallback both failed without it, at a node of the divider's string
-.ic v(vin)=3.0
 vlogic vlogic 0 {{vlogic}}
 venable enable 0 PWL(0 0 10u 0 10.02u {{vlogic}})
 xdref enable ref_en vlogic 0 bench_drive
@@ -61,6 +59,13 @@ let dips = vector(2)
 let peaks = vector(2)
 let lows = vector(2)
 save v(vout)
+* The operating point (in power-down, vin at 3.0 V) is a transient from rest alone, as in
+* benches/settled.py. Newton's result had depended on the netlist: where gmin and source
+* stepping failed, ngspice's fallback returned vin at 0.29 V, the rail then rose through the
+* first 500 us and the first fall found the feedforward's vfall still lifted (ss_cold: a fall
+* dip of 92 mV against 54 mV from a settled start, development runs). An .ic on vin, which a
+* Newton failure at ff_cold_30 once needed, is not honoured by that fallback.
+{OPTRAN}
 tran 1u {STOP} 0 0.5u
 {settled("before10", FALL_10)}
 {extreme("low10", "min", FALL_10, RISE_20)}
@@ -94,6 +99,8 @@ def bench():
     env = environment()
     code = chosen_code(env)
     text = run_ngspice(events_deck(env, code), "events", env["folder"])
+    if "Transient op finished successfully" not in text:
+        raise BenchError("the events deck's transient operating point did not finish")
     figures = printed_values(text, FIGURES)
     figures["code"] = code
     report(figures)

@@ -67,7 +67,18 @@ xbsinko gate bsink gnd gnd sg13_hv_nmos w=1u l=0.5u m=4     ; about 16 x the dio
 * So vfall is held at 0 V while the bias-good sense reads no bias; released, it rises to its
 * idle within microseconds, and both sides are idling before bias_ok lets the gate go.
 xffcu vup gnd cap_cmim w=19u l=19u                         ; 0.54 pF
-xffud vup vup vin vin sg13_hv_pmos w=1u l=2u
+* The two sides' idle outputs (9 x 1.2 nA each) cancel only as well as their mirrors match, and
+* the loop holds what is left with an error at fb that the boost's dead zone must not reach.
+* Single 1/2 um units mismatch by 10 to 16% in weak inversion: at ss_cold mismatch sample 2 the
+* sides differed by 1.45 nA, worth 7 mV at fb, and with the error amplifier's own 20 mV offset
+* they held the boost's down side on (loop bench, development runs). vup's diode is therefore
+* nine units, three in series of three, the one place where area costs no speed (the 0.54 pF
+* sets vup's pace; a drawn 3/6 um device in a unit's place carried 1.9 times its current). The
+* same stack on xffus cut the rest, but its gates on fsink slowed the
+* fall side and grew the fall dip by 3.6 mV at tt and ss_cold.
+xffud1 fud1 vup vin vin sg13_hv_pmos w=1u l=2u m=3        ; 3 x 3 units: one 3/6 um diode
+xffud2 fud2 vup fud1 vin sg13_hv_pmos w=1u l=2u m=3       ; of the units' own shape, a third
+xffud3 vup vup fud2 vin sg13_hv_pmos w=1u l=2u m=3        ; of their mismatch
 xffus vup fsink gnd gnd sg13_hv_nmos w=1u l=2u            ; the fall side's current
 xffuo gate vup vin vin sg13_hv_pmos w=1u l=2u m=9
 xffcd vin vfall cap_cmim w=19u l=19u                       ; 0.54 pF

@@ -325,3 +325,44 @@ the bias-good sense reads no bias, so both sides idle before the gate is let go.
 the fix (development runs): 289 us at ss_cold, 244 us at tt. In the loop bench's mismatch samples
 at ss_cold, outside the rows, sample 2 then held the boost's diode at 417 mV (phase margin
 58.7 deg): the feedforward's doubled idle doubles its sides' mismatch at the gate.
+
+## Slew boost held on by mismatch at ss_cold, after the feedforward's idle was doubled
+The loop bench's mismatch sample 2 at ss_cold and 1 uA (development run of 8edf0b5) held the
+boost's down side at 417 mV while the loop regulated, with fb 26.0 mV under vref (58.7 deg).
+Cause, from that sample's operating point with a current injected at the gate: the
+feedforward's two sides differed by 1.45 nA (10.70 nA up, 9.24 nA down), worth 6.5 mV at fb
+through the error amplifier's 0.22 uS; the other 19.6 mV is the error amplifier's own offset,
+mostly its pMOS mirror's mismatch seen through the degenerated pair. The boost's edge sits near
+24 mV at ss_cold, so the feedforward's share tipped it. Of the sides' mirrors the single 1/2 um
+units count most (sigma of Vt 4.9 mV for the nMOS, 3.2 mV for the pMOS: 10 to 16% of current
+in weak inversion); the sink copy xffus read 1.44 times the fall side's diode.
+Tried (loop bench at ss_cold, 5 samples, and the events deck at tt and ss_cold; development
+runs):
+1. xffus and vup's diode as single 3/6 um devices: the nMOS carried 1.9 times a unit's current,
+   the boost sat at 608 mV in every sample. Not kept.
+2. Both as nine 1/2 um units, three in series of three, and the boost's pair at 8/4 um: sample 2
+   at 88 mV, but the fall dip grew from 49.9 to 53.8 mV at tt (57.6 mV at ss_cold) and the
+   release rise by 3 mV. With the pair back at 4/2 um: 78 mV, the release unchanged, the fall
+   dip still 3.6 mV larger: xffus's nine gates on fsink slow the fall side.
+3. Kept: vup's diode alone as the 3 x 3 stack, where the 0.54 pF sets the node's pace. Sample 2
+   at 85.8 mV (fb 21.6 mV under vref), every sample under 90 mV at tt, ss_cold, ff_hot and the
+   crossing sf_cold_30 (all phase margins 62.7 deg or more); the events figures within 0.6 mV
+   of the committed block's. Rows phase_margin_mismatch and boost_idle_mismatch now hold at
+   ss_cold as well as tt; ff_hot (76.6 mV, 62.7 deg) is run outside CI for the time.
+What is left: sample 2 sits about 3 mV inside the edge at ss_cold. The error amplifier's offset
+(about 7 mV sigma at 0 C) is the larger part and is fixed by the drawn core; a trip point
+referred to the amplifier's own balance rather than to vref was not tried.
+
+## Events deck started from a rail still rising
+The events deck's operating point came from Newton, and where gmin and source stepping failed
+it fell back to ngspice's transient operating point, which returned vin at 0.29 V whatever the
+.ic on vin said. The rail then rose through the first 500 us, the rise lifted the feedforward's
+vfall, and the first fall at 0.6 ms found the fall side not yet idling. Which path Newton took
+changed with unrelated netlist edits: the committed block read a 54.0 mV fall dip at ss_cold
+and code 5, a variant with one more stacked device 91.5 mV at code 4 (development runs). Every
+clean-clone CI figure of line_fall_dip so far was taken this way at tt (58.6 mV on 8edf0b5);
+from a settled rail the same block reads 49.9 mV at tt. Fix: the deck's operating point is the
+transient from rest alone (benches/settled.py's optran, vin charged through the bench's 1 kohm
+for 2 ms in power-down), and a log without its success line fails the bench. The crossing
+sf_cold_30, where the fall dip read 82.5 mV, reads 55.9 mV this way (development run); ff_cold_30,
+for which the .ic had been added, runs.
