@@ -51,9 +51,9 @@ as soon as pgood falls and raises it again after three good samples.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit 8edf0b5 on this machine
-(8 cores, 21.7 minutes; 143 core-minutes of CPU in all, both configurations, tests and the GDS
-included), with the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C). The
+Every figure below comes from one clean-clone run of `.ci/run` at commit 9eabd9e on this machine
+(8 cores, 30.9 minutes and 165 core-minutes of CPU in all, both configurations, tests and the GDS
+included, while `make crossings` ran beside it on three cores; CI_TIME_PLACEHOLDER), with the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C). The
 core (reference, diode, OTA and Miller capacitor) is its extracted layout; the other blocks are
 schematics with estimated wire loads. Its verdicts: SIGNOFF OPEN for signoff/perlow.toml (every
 failure on the pending list) and SIGNOFF PASS for signoff/perlow_core.toml. The worst value over
@@ -62,42 +62,47 @@ the corners, and samples where a row has them, is given.
 | row | limit | result |
 |---|---|---|
 | quiescent current, 10 uA, 1.8 V | at most 400 nA | 355.9 nA (tt) |
-| output after trim, 0-70 C, 1.6-3.0 V, 1-20 uA, 10 samples a corner | 1.12 to 1.28 V | 1.1723 to 1.2398 V |
+| output after trim, 0-70 C, 1.6-3.0 V, 1-20 uA, 10 samples a corner | 1.12 to 1.28 V | 1.1812 to 1.2392 V |
 | trim code at an end, sample kept (DR-4, DR-7) | none, at most 0.5 mV | none of 30; 0 mV |
-| line regulation, 1.6 to 3.0 V, 10 uA | at most 60 mV | 8.37 mV (ff_hot) |
+| line regulation, 1.6 to 3.0 V, 10 uA | at most 60 mV | 8.55 mV (ff_hot) |
 | load step 1 to 5 uA (10 us edge), undershoot | at most 300 mV | 58.0 mV (ff_hot) |
 | phase margin at 1 and 20 uA | at least 45 deg | 63.8 deg (ff_hot, 1 uA) |
-| phase margin at 1 uA over 5 mismatch samples (tt) | at least 45 deg | 71.3 deg |
-| wake-up to within 2% | at most 500 us | 289.0 us (ss_cold); 244.1 at tt, 231.5 at ff_hot |
-| power-down current | at most 20 nA | 1.03 nA (ff_hot) |
+| phase margin at 1 uA over 5 mismatch samples (tt, ss_cold) | at least 45 deg | 71.1 deg (tt) |
+| wake-up to within 2% | at most 500 us | 288.1 us (ss_cold); 244.1 at tt, 231.2 at ff_hot |
+| power-down current | at most 20 nA | 2.30 nA (ff_hot; 1.03 nA from rest, see below) |
 | reference current after start-up | at least 1 nA | 16.5 nA (ss_cold) |
 | reference slope, 0 to 70 C | at most 200 ppm/K | 53.1 ppm/K (ss_cold) |
 | OTA transconductance | 0.15 to 0.5 uS | 0.210 to 0.369 uS |
-| mode changes, highest vout | at most 1.32 V | 1.272 V (ss_cold) |
-| input falling 3.0 to 1.6 V, dip | at most 60 mV | 58.6 mV (tt) |
-| load released 20 to 1 uA, rise | at most 60 mV | 65.9 mV (ss_cold), missed, pending |
-| burst to 3.0 V from 1.6 V or 1.15 V at 1 uA, peak | at most 1.28 V | 1.296 V (ss_cold), missed, pending |
-| lowest vout after such a burst | at least 1.12 V | 1.145 V (ss_cold) |
-| pgood falling / rising trip, 5 samples a corner | at least 1.12 V / at most 1.178 V | 1.1282 V / 1.1780 V |
-| vout whenever ready is high, less pgood's 16 us | at least 1.12 V | 1.1305 V (ff_hot) |
-| vout at each rise of ready | at least 1.12 V | 1.1944 V (tt) |
-| boost idle while regulating, nominal and 5 samples (tt) | diode Vsg at most 200 mV | 58.7 mV; 94.7 mV |
-| output noise, 10 Hz to 100 kHz (stretch) | at most 300 uVrms | 428.9 uVrms (ff_hot), missed, printed |
+| mode changes, highest vout | at most 1.32 V | 1.2725 V (ss_cold) |
+| input falling 3.0 to 1.6 V, dip | at most 60 mV | 54.1 mV (ss_cold) |
+| load released 20 to 1 uA, rise | at most 60 mV | 65.1 mV (ss_cold), missed, pending |
+| burst to 3.0 V from 1.6 V or 1.15 V at 1 uA, peak | at most 1.28 V | 1.2928 V (tt), missed, pending |
+| lowest vout after such a burst | at least 1.12 V | 1.1362 V (ss_cold) |
+| pgood falling / rising trip, 5 samples a corner | at least 1.12 V / at most 1.178 V | 1.1224 V / 1.1612 V |
+| vout whenever ready is high, less pgood's 16 us | at least 1.12 V | 1.1307 V (ff_hot) |
+| vout at each rise of ready | at least 1.12 V | 1.1799 V (ss_cold) |
+| boost idle while regulating, nominal and 5 samples (tt, ss_cold) | diode Vsg at most 200 mV | 59.2 mV; 85.8 mV (ss_cold) |
+| output noise, 10 Hz to 100 kHz (stretch) | at most 300 uVrms | 428.8 uVrms (ff_hot), missed, printed |
 | dropout at 20 uA (stretch) | at most 250 mV | 97.6 mV (ss_cold) |
-| planted circuit fault (clamp bulk on vout) | caught | caught by line_regulation (617.5 mV at ff_hot) |
+| planted circuit fault (clamp bulk on vout) | caught | caught by line_regulation (617.1 mV at ff_hot) |
 | drawn core: DRC, LVS, start-up alone, area | 0 errors, match | 0 errors, match, 16.5 nA, 49941 um2 |
 
 The wake-up's parts in the same run (top bench): en through the synchroniser 81.5 us, the
 reference count 122.1 us, the gate's slew from vin to conduction 12.5 / 27.8 / 4.1 us and the
-output's slew to 98% 28.0 / 57.6 / 10.3 us at tt / ss_cold / ff_hot; the rest of the settling
-0 / 0 / 13.5 us. The synchroniser and the count are the sequencer's and the same at every
+output's slew to 98% 28.0 / 56.7 / 10.3 us at tt / ss_cold / ff_hot; the rest of the settling
+0 / 0 / 13.2 us. The synchroniser and the count are the sequencer's and the same at every
 corner; the margin to 500 us lies in them.
+
+The power-down current depends on the path by which the bench's first operating point was
+found: from Newton's fallback, as the pdn bench runs, 2.30 nA at ff_hot settles and stays over
+8 ms; from rest (ngspice's transient operating point) the same netlist settles at 1.03 nA, as the
+block of a1ba04a read 1.03 nA both ways (development runs). The bench keeps the
+higher state; its cause has not been traced.
 
 ![Whole circuit with its sequencer through one burst at tt](doc/burst.png)
 
-The plot is the whole circuit with its sequencer at tt (`make figures`, a `make main` run at
-1e973bc, whose pass block differs from 8edf0b5's only in holding vfall at 0 V before the bias is
-good): the rail rises, en wakes the regulator, the load steps from 10 to 20 uA and back, a 60 us
+The plot is the whole circuit with its sequencer at tt (`make figures`, a `make main` run of
+9eabd9e's circuits): the rail rises, en wakes the regulator, the load steps from 10 to 20 uA and back, a 60 us
 source dropout drops pgood and ready, the rail is lost and returns with en high, en falls, a
 second wake-up follows and the rail goes down.
 
@@ -109,9 +114,9 @@ alone; its planted layout fault (one K unit's drain on nbias) is caught by LVS.
 
 The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints, with
 their figures: the burst peak and the load release after three recorded attempts each
-(doc/failures.md), the output noise (a stretch row), the boost's idle under mismatch at corners
-the rows do not hold it at, one crossing, and the model, logic and flow views and the datasheet,
-not built yet. The crossing runs (doc/crossings.md, `make crossings`) are of 1e973bc. The
+(doc/failures.md), the output noise (a stretch row), one crossing whose loop operating point was
+not found (ff_cold_30, mismatch sample 2), and the model, logic and flow views and the datasheet,
+not built yet. The crossing runs (doc/crossings.md, `make crossings`) are of 9eabd9e. The
 transient benches start in power-down, and signoff notes that their first operating point
 converged only through ngspice's transient fallback; every figure is taken after the enables
 rise and the circuit settles.
