@@ -366,3 +366,11 @@ transient from rest alone (benches/settled.py's optran, vin charged through the 
 for 2 ms in power-down), and a log without its success line fails the bench. The crossing
 sf_cold_30, where the fall dip read 82.5 mV, reads 55.9 mV this way (development run); ff_cold_30,
 for which the .ic had been added, runs.
+
+## No operating point for the loop at ff_cold_30, mismatch sample 2
+The crossing runs of 9eabd9e stopped the loop bench at ff_cold_30, sample 2: ngspice's transient
+operating point ended with 'timestep too small' at vin. Not mended. By hand, with a supply ramp
+added to that transient the deck converged, to two different states: with 20 us, fb 12.4 mV
+under vref and 69.6 deg; with 100 us, fb 3.6 mV over vref and 23.8 deg, the bench's load mirror
+at another voltage. Both states held over a 6 ms transient. Which, if either, the product would
+reach has not been worked out; the row stands in signoff/pending (crossing_loop_ff_cold_30).
