@@ -53,7 +53,7 @@ as soon as pgood falls and raises it again after three good samples.
 
 Every figure below comes from one clean-clone run of `.ci/run` at commit 9eabd9e on this machine
 (8 cores, 30.9 minutes and 165 core-minutes of CPU in all, both configurations, tests and the GDS
-included, while `make crossings` ran beside it on three cores; CI_TIME_PLACEHOLDER), with the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C). The
+included, while `make crossings` ran beside it on three cores; the same figures again in a clean-clone run of dfc197c on its own: 23.0 minutes, 170 core-minutes, over the 150 that CI should hold to; see signoff/pending, ci_time), with the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C). The
 core (reference, diode, OTA and Miller capacitor) is its extracted layout; the other blocks are
 schematics with estimated wire loads. Its verdicts: SIGNOFF OPEN for signoff/perlow.toml (every
 failure on the pending list) and SIGNOFF PASS for signoff/perlow_core.toml. The worst value over
