@@ -1,5 +1,5 @@
-from settled import OPTRAN
-from perlow_command import BenchError, chosen_code, deck_head, environment, held_code, main, printed_values, report, run_ngspice
+from settled import OPTRAN, require_transient_op
+from perlow_command import chosen_code, deck_head, environment, held_code, main, printed_values, report, run_ngspice
 
 # EVENT TIMING
 # Each excursion is judged against the mean over the 50 us before its event.
@@ -99,8 +99,7 @@ def bench():
     env = environment()
     code = chosen_code(env)
     text = run_ngspice(events_deck(env, code), "events", env["folder"])
-    if "Transient op finished successfully" not in text:
-        raise BenchError("the events deck's transient operating point did not finish")
+    require_transient_op(text)
     figures = printed_values(text, FIGURES)
     figures["code"] = code
     report(figures)

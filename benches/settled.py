@@ -35,6 +35,12 @@ def prepare(text, env):
     return title + "\n" + head + rest
 
 
+def require_transient_op(log):
+    """Fail unless the log shows that ngspice's transient operating point finished."""
+    if "Transient op finished successfully" not in log:
+        raise BenchError("the operating point did not come from the transient operating point")
+
+
 def bench(deck):
     env = environment()
     text = prepare(Path(deck).read_text(), env)
@@ -44,8 +50,7 @@ def bench(deck):
         raise BenchError(f"{deck} sets nodesets, which would seed the transient operating point")
     text = re.sub(r"^\.control\b", f".control\n{OPTRAN}", text, count=1, flags=re.I | re.M)
     log = run_ngspice(text, "settled", env["folder"])
-    if "Transient op finished successfully" not in log:
-        raise BenchError("the operating point did not come from the transient operating point")
+    require_transient_op(log)
     printed = re.findall(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
     if not printed:
         raise BenchError("the deck printed no figure")

@@ -74,8 +74,8 @@ xffcu vup gnd cap_cmim w=19u l=19u                         ; 0.54 pF
 * they held the boost's down side on (loop bench, development runs). vup's diode is therefore
 * nine units, three in series of three, the one place where area costs no speed (the 0.54 pF
 * sets vup's pace; a drawn 3/6 um device in a unit's place carried 1.9 times its current). The
-* same stack on xffus cut the rest, but its gates on fsink slowed the
-* fall side and grew the fall dip by 3.6 mV at tt and ss_cold.
+* same stack on xffus cut the rest, but its gates on fsink slowed the fall side and grew the fall
+* dip by 3.6 mV at tt and ss_cold.
 xffud1 fud1 vup vin vin sg13_hv_pmos w=1u l=2u m=3        ; 3 x 3 units: one 3/6 um diode
 xffud2 fud2 vup fud1 vin sg13_hv_pmos w=1u l=2u m=3       ; of the units' own shape, a third
 xffud3 vup vup fud2 vin sg13_hv_pmos w=1u l=2u m=3        ; of their mismatch
