@@ -53,7 +53,7 @@ as soon as pgood falls and raises it again after three good samples.
 
 Every figure below comes from one clean-clone run of `.ci/run` at commit 9eabd9e on this machine
 (8 cores, 30.9 minutes and 165 core-minutes of CPU in all, both configurations, tests and the GDS
-included, while `make crossings` ran beside it on three cores; the same figures again in a clean-clone run of dfc197c on its own: 23.0 minutes, 170 core-minutes, over the 150 that CI should hold to; see signoff/pending, ci_time), with the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C). The
+included, while `make crossings` ran beside it on three cores; the same figures again in clean-clone runs on their own of dfc197c (23.0 minutes, 170 core-minutes) and of 140a328 (26.0 minutes, 185 core-minutes), over the 150 that CI should hold to; see signoff/pending, ci_time), with the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C). The
 core (reference, diode, OTA and Miller capacitor) is its extracted layout; the other blocks are
 schematics with estimated wire loads. Its verdicts: SIGNOFF OPEN for signoff/perlow.toml (every
 failure on the pending list) and SIGNOFF PASS for signoff/perlow_core.toml. The worst value over
@@ -96,7 +96,7 @@ corner; the margin to 500 us lies in them.
 The power-down current depends on the path by which the bench's first operating point was
 found: from Newton's fallback, as the pdn bench runs, 2.30 nA at ff_hot settles and stays over
 8 ms; from rest (ngspice's transient operating point) the same netlist settles at 1.03 nA, as the
-block of a1ba04a read 1.03 nA both ways (development runs). The bench keeps the
+block of a1ba04a read 1.03 nA both ways (development runs, extracted core). The bench keeps the
 higher state; its cause has not been traced.
 
 ![Whole circuit with its sequencer through one burst at tt](doc/burst.png)
