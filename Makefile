@@ -6,7 +6,7 @@ RTL := rtl/perlow_seq.sv
 VVP := build/rtl/perlow_seq.vvp
 BURST_DIR := build/signoff/perlow.sim.top/spec/top/tt
 
-.PHONY: all main check deps rtl layout signoff test figures pending crossings clean
+.PHONY: all main check deps rtl logic layout signoff test figures pending crossings clean
 
 all: main
 
@@ -20,6 +20,11 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s perlow_seq -o $@ $(RTL)
+
+# LOGIC
+# The sequencer's self-checking bench and reset test in Icarus, as signoff runs them
+logic:
+	$(PYTHON) benches/logic.py
 
 # LAYOUT
 # The drawn core, from the kit's PCells; signoff/perlow_core.toml reads it
