@@ -115,7 +115,7 @@ alone; its planted layout fault (one K unit's drain on nbias) is caught by LVS.
 The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints, with
 their figures: the burst peak and the load release after three recorded attempts each
 (doc/failures.md), the output noise (a stretch row), one crossing whose loop operating point was
-not found (ff_cold_30, mismatch sample 2), and the model, logic and flow views and the datasheet,
+not found (ff_cold_30, mismatch sample 2), and the model and flow views and the datasheet,
 not built yet. The crossing runs (doc/crossings.md, `make crossings`) are of 9eabd9e. The
 transient benches start in power-down, and signoff notes that their first operating point
 converged only through ngspice's transient fallback; every figure is taken after the enables
@@ -133,7 +133,8 @@ Verilog, signoff) installed:
 Both install the Python packages they use (numpy, scipy, matplotlib, pytest) if they are
 missing. `.ci/run` calls `make check`. `make layout` builds build/gds/perlow_core.gds with
 KLayout from the kit's PCells; `make crossings` runs the block benches at the crossed corners
-outside CI and writes doc/crossings.md.
+outside CI and writes doc/crossings.md. `make logic` runs the sequencer's self-checking bench
+and reset test in Icarus (benches/logic/), as the sign-off's logic bench does.
 
 ## Sign-off
 
@@ -141,10 +142,10 @@ The project needs `signoff`, the sign-off tool installed on this machine; it is 
 repository. `signoff run signoff/perlow.toml` runs every bench at every corner and holds each
 figure to the specification's locked rows (signoff/perlow.limits.toml) and the project's own
 rows for the design review (doc/design_review.rst). Its last line is the verdict, and only
-SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, not signed off: the model, the
-logic bench and reset test and the flow are not built, and two large-signal rows are unmet after
-three attempts each, all in `signoff/pending`. `signoff run signoff/perlow_core.toml` signs off
-the drawn core (kind analog) on its own; it ends SIGNOFF PASS.
+SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, not signed off: the model and the
+flow are not built, and two large-signal rows are unmet after three attempts each, all in
+`signoff/pending`. `signoff run signoff/perlow_core.toml` signs off the drawn core (kind analog)
+on its own; it ends SIGNOFF PASS.
 
 ## Where the design departs from the specification's words
 
@@ -167,7 +168,7 @@ the drawn core (kind analog) on its own; it ends SIGNOFF PASS.
 | circuits/ | one SPICE subcircuit a block |
 | layout/ | the core's KLayout script and the script of its picture |
 | rtl/ | the sequencer |
-| benches/ | ngspice decks, the command benches (trim search, whole-circuit burst, large-signal events, settled small-signal runs), their shared fixture and the crossing runs |
+| benches/ | ngspice decks, the command benches (trim search, whole-circuit burst, large-signal events, settled small-signal runs, the sequencer in Icarus), their shared fixture, the sequencer's SystemVerilog benches (benches/logic/) and the crossing runs |
 | scripts/ | measurement code (measure.py), the test-case generator and the burst plot |
 | tests/ | pytest of the measurement code and the trim search; tests/cases/ holds the generated test waveforms, tests/faults/ the planted faults |
 | signoff/ | the macro's configuration (kind models) and the drawn core's (kind analog), the locked rows' copies and the pending list |
