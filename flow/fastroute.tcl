@@ -1,0 +1,5 @@
+# Global routing on Metal2 to Metal5 with 30% of each layer's capacity held back (the
+# platform's own script holds back 5%), as 'signoff help closing' gives for this kit beside
+# make_tracks.tcl.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
