@@ -6,7 +6,7 @@ RTL := rtl/perlow_seq.sv
 VVP := build/rtl/perlow_seq.vvp
 BURST_DIR := build/signoff/perlow.sim.top/spec/top/tt
 
-.PHONY: all main check deps rtl layout signoff test figures pending crossings clean
+.PHONY: all main check deps rtl layout signoff test figures pending crossings flow clean
 
 all: main
 
@@ -54,6 +54,12 @@ signoff: deps rtl layout
 # The block benches once at the corners beyond the locked three, outside CI; results in doc/crossings.md
 crossings: deps rtl layout
 	$(PYTHON) benches/crossings/crossings.py
+
+# FLOW
+# The sequencer through the kit's stock OpenROAD flow ($FLOW_HOME), by hand into build/flow;
+# sign-off runs the same script as signoff/perlow.toml's bench 'flow'
+flow:
+	$(PYTHON) flow/run_flow.py build/flow
 
 figures: main
 	cp build/plots/burst.png doc/burst.png
