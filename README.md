@@ -115,11 +115,12 @@ alone; its planted layout fault (one K unit's drain on nbias) is caught by LVS.
 The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints, with
 their figures: the burst peak and the load release after three recorded attempts each
 (doc/failures.md), the output noise (a stretch row), one crossing whose loop operating point was
-not found (ff_cold_30, mismatch sample 2), and the model, logic and flow views and the datasheet,
-not built yet. The crossing runs (doc/crossings.md, `make crossings`) are of 9eabd9e. The
-transient benches start in power-down, and signoff notes that their first operating point
-converged only through ngspice's transient fallback; every figure is taken after the enables
-rise and the circuit settles.
+not found (ff_cold_30, mismatch sample 2), pgood's edge into the sequencer, slower than the
+kit's Liberty covers, and the model and logic views and the datasheet, not built yet. The
+crossing runs (doc/crossings.md, `make crossings`) are of 9eabd9e. The transient benches
+start in power-down, and signoff notes that their first operating point converged only through
+ngspice's transient fallback; every figure is taken after the enables rise and the circuit
+settles.
 
 ## Set-up and use
 
@@ -134,6 +135,11 @@ Both install the Python packages they use (numpy, scipy, matplotlib, pytest) if 
 missing. `.ci/run` calls `make check`. `make layout` builds build/gds/perlow_core.gds with
 KLayout from the kit's PCells; `make crossings` runs the block benches at the crossed corners
 outside CI and writes doc/crossings.md.
+`make flow` runs the sequencer through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in
+$FLOW_HOME, platform ihp-sg13g2) into build/flow: flow/run_flow.py, which is also the bench
+`flow` of signoff/perlow.toml. It prints the routed violations (detailed router's DRC, antenna,
+and max slew, capacitance and fanout at both corners) and the worst slack at the slow and fast
+corners with a 5% derate, each the worse of setup and hold.
 
 ## Sign-off
 
@@ -142,7 +148,7 @@ repository. `signoff run signoff/perlow.toml` runs every bench at every corner a
 figure to the specification's locked rows (signoff/perlow.limits.toml) and the project's own
 rows for the design review (doc/design_review.rst). Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, not signed off: the model, the
-logic bench and reset test and the flow are not built, and two large-signal rows are unmet after
+logic bench and reset test are not built, and two large-signal rows are unmet after
 three attempts each, all in `signoff/pending`. `signoff run signoff/perlow_core.toml` signs off
 the drawn core (kind analog) on its own; it ends SIGNOFF PASS.
 
