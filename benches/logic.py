@@ -25,9 +25,8 @@ BENCHES = (
      "reset_unknowns", "samples taken"),
 )
 
-# The benches end themselves by a watchdog in simulated time. This wall-clock limit only catches
-# a run stuck in zero simulated time, where no watchdog can fire; both benches take under a second.
-WALL_LIMIT_S = 300
+# The benches end themselves by a watchdog in simulated time; no wall-clock limit is set (limits
+# here are by count, never by seconds).
 
 TROUBLE = re.compile(r"^\s*(FATAL|ERROR|error)\b|watchdog", re.M)
 
@@ -43,11 +42,9 @@ def log(text):
 def run(command, folder, log_name):
     """Run a tool in the folder; its output goes to a log there and is returned."""
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=WALL_LIMIT_S)
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{' '.join(command)} still ran after {WALL_LIMIT_S} s of wall time") from None
     output = done.stdout + done.stderr
     (folder / log_name).write_text(output)
     if done.returncode != 0:

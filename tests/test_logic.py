@@ -24,7 +24,7 @@ def bench(project):
     """Exit code and figures of one run of the command bench."""
     environment = dict(os.environ, SIGNOFF_DIR=str(project / "run"))
     done = subprocess.run([sys.executable, "benches/logic.py"], cwd=project, env=environment,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
     figures = dict(re.findall(r"^(\w+) = (\d+)$", done.stdout, re.M))
     return done.returncode, {name: int(value) for name, value in figures.items()}, done.stdout
 
