@@ -6,7 +6,7 @@ RTL := rtl/perlow_seq.sv
 VVP := build/rtl/perlow_seq.vvp
 BURST_DIR := build/signoff/perlow.sim.top/spec/top/tt
 
-.PHONY: all main check deps rtl logic layout signoff test figures pending crossings flow clean
+.PHONY: all main check deps rtl logic layout signoff test figures pending crossings flow records clean
 
 all: main
 
@@ -65,6 +65,16 @@ crossings: deps rtl layout
 # sign-off runs the same script as signoff/perlow.toml's bench 'flow'
 flow:
 	$(PYTHON) flow/run_flow.py build/flow
+
+# RECORDS
+# Bursts at 1 and 10 Hz over seconds on the Verilog-A model, its parameters taken by the bench
+# model at each corner; writes doc/records.md and doc/records.png (generated: do not edit)
+RECORDS_DIR := build/records
+records: deps rtl layout
+	@mkdir -p $(RECORDS_DIR)
+	@set -e; for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim signoff/perlow.toml model --corner $$corner --out $(RECORDS_DIR)/params_$$corner; done
+	$(PYTHON) benches/records.py $(RECORDS_DIR) doc/records.md doc/records.png
 
 figures: main
 	cp build/plots/burst.png doc/burst.png

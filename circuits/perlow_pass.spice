@@ -17,11 +17,14 @@ xclamp gate gate vout vin sg13_hv_pmos w=0.5u l=1u
 * One weak-inversion pair on fb and vref with a current-mode dead zone on each side: a side's
 * diode carries only what its branch draws beyond 0.65 of the tail, which it reaches 22 mV
 * (about 27 mV at vout) away from balance. Inside that band it passes nothing, so the
-* small-signal loop is the OTA's alone; beyond it the gate current grows with the error. The
-* down side pulls the gate at up to 16 x 0.35 x 56 nA when vout is low; the up side lifts it at
-* half that when vout is high, since at 16 times it threw the gate past its mark after a burst
-* from a sagged rail and the loop relaxed through both sides (events bench, tt: vout down to
-* 1.098 V). At a 0.6 dead zone the band's edge sat 4 mV from the loop's settled error at 1 uA,
+* small-signal loop is the OTA's alone; beyond it the gate current grows with the error. By
+* area the down side pulls the gate at up to 16 x 0.35 x 56 nA when vout is low, and the up
+* side lifts it at half that when vout is high, since at 16 times it threw the gate past its
+* mark after a burst from a sagged rail and the loop relaxed through both sides (events bench,
+* tt: vout down to 1.098 V). The outputs' 0.5 um channels against the diodes' 2 um do not keep
+* those ratios in weak inversion: with fb 0.3 V off vref and the gate 0.6 V under a 1.8 V input,
+* the down side sinks 165 nA and the up side sources 340 nA at tt (the model bench's block sweep,
+* development run of b04116f; doc/failures.md). At a 0.6 dead zone the band's edge sat 4 mV from the loop's settled error at 1 uA,
 * and the loop ran into a 25 kHz limit cycle through the boost.
 * The band rests on the ratio of the dead-zone sources to the tail, and near 0.65 a 10% error in
 * it moves the edge by half. With the sources on pbias that ratio crossed the core's pMOS and
@@ -36,12 +39,12 @@ xbfb bup fb btail gnd sg13_hv_nmos w=4u l=2u
 xbref bdown vref btail gnd sg13_hv_nmos w=4u l=2u
 xbupd bup bup vin vin sg13_hv_pmos w=1u l=2u
 xbupz bup brep vin vin sg13_hv_pmos w=2.6u l=8u            ; 1.3 replicas, the dead zone
-xbupo gate bup vin vin sg13_hv_pmos w=1u l=0.5u m=2         ; about 8 x the diode
+xbupo gate bup vin vin sg13_hv_pmos w=1u l=0.5u m=2         ; 8 x the diode by area, 17 x measured
 xbdnd bdown bdown vin vin sg13_hv_pmos w=1u l=2u
 xbdnz bdown brep vin vin sg13_hv_pmos w=2.6u l=8u          ; 1.3 replicas, the dead zone
 xbdnm bsink bdown vin vin sg13_hv_pmos w=1u l=2u
 xbsinkd bsink bsink gnd gnd sg13_hv_nmos w=1u l=2u
-xbsinko gate bsink gnd gnd sg13_hv_nmos w=1u l=0.5u m=4     ; about 16 x the diode
+xbsinko gate bsink gnd gnd sg13_hv_nmos w=1u l=0.5u m=4     ; 16 x the diode by area, 8 x measured
 
 * INPUT-SLOPE FEEDFORWARD
 * When vin moves, the gate must follow it at Cc dvin/dt (70 nA at the bench's 14 mV/us), which

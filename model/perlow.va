@@ -109,9 +109,10 @@ module perlow(vin, vout, gnd, vlogic, ref_en, pass_en, trim3, trim2, trim1, trim
         en_pass = step(V(pass_en, gnd) - vlo / 2, 0.02) * step(V(vlogic, gnd) - 0.6, 0.02) * rail;
 
         // BIAS-GOOD: rises over t_bias after ref_en, falls at once (1 us)
+        // (a unit capacitor charged through 1/tau: a switched tau inside ddt() would kick the state)
         target = en_ref;
         tau = (target > V(bias, gnd)) ? t_bias / ln(2) : 1e-6;
-        I(bias, gnd) <+ V(bias, gnd) - target + ddt(tau * V(bias, gnd));
+        I(bias, gnd) <+ (V(bias, gnd) - target) / tau + ddt(V(bias, gnd));
         on = step(V(bias, gnd) - 0.5, 0.02);
 
         // TRIM CODE AND DIVIDER

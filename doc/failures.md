@@ -374,3 +374,26 @@ added to that transient the deck converged, to two different states: with 20 us,
 under vref and 69.6 deg; with 100 us, fb 3.6 mV over vref and 23.8 deg, the bench's load mirror
 at another voltage. Both states held over a 6 ms transient. Which, if either, the product would
 reach has not been worked out; the row stands in signoff/pending (crossing_loop_ff_cold_30).
+
+## The slew boost's output mirrors are not their area ratios
+Found by the Verilog-A model's block sweep (benches/model.py, sweeps.sp: fb swept 0.3 V either
+side of vref with the gate held 0.6 V under a 1.8 V input; development run of b04116f at tt).
+By area the down side's output (xbsinko, 0.5 um channels, 4 units) is 16 times its 2 um diode
+and the up side's (xbupo) 8 times. Measured at full switch, the down side sinks 165 nA (8.4
+times its 19.6 nA share of the tail) and the up side sources 340 nA (17 times). Likely cause,
+not checked device by device: in weak inversion the threshold of a 0.5 um channel differs from
+a 2 um one's (lower for these pMOS, higher for these nMOS), and the current follows it
+exponentially. The circuit's rows were tuned on the real
+circuit and are unchanged; the comments in perlow_pass that gave the ratios by area now give
+both. Not mended: the up side is about four times stronger, relative to the down side, than the
+block's comment intended, which bears on load_release_rise (pending) and line_burst_low; longer
+output channels or ratioed diodes were not tried.
+
+## Model: the bias-good state kicked by its own time constant
+The first burst records on the model (`make records`, development run of bbba41f at tt) showed
+vout falling from 1.2 V to 0 V and back within 0.1 ms while the rail stood still near 3.04 V.
+Cause: the bias-good state was written as ddt(tau V) with tau switched between the rise's
+t_bias/ln 2 and 1 us as the state crossed its target, so each switch put a charge step of
+(tau1 - tau2) V on the state node; it dropped from 1.0 to 0.01 and the gate holds took the
+pass gate to vin. Fix: a unit capacitor charged through a conductance of 1/tau, with tau
+outside ddt(). The same record then held vout within 1.1996 to 1.2011 V through the burst.
