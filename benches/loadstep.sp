@@ -30,4 +30,18 @@ xload vout 0 iset bench_load
 .meas tran vpeak max v(vout) from=2.5m to=3.2m
 .meas tran overshoot_mv param='(vpeak-vbefore)*1e3'
 .meas tran vout_min_v min v(vout)
+
+* Record for the datasheet's plot (scripts/plot_datasheet.py): vout and the drain current of the
+* load's sink, the current that the step sets (the load's 200 pF apart). run does the .tran and
+* its .meas lines; quit ends there, since ngspice -b runs a deck with .meas lines once more after
+* its .control block.
+.control
+save all @n.xload.xsink.nsg13_hv_nmos[ids]
+run
+let iload = @n.xload.xsink.nsg13_hv_nmos[ids]
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep.txt v(vout) iload
+quit
+.endc
 .end

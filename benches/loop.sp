@@ -60,5 +60,10 @@ meas ac phase_ugf find phase when magnitude=0
 meas ac gain_db find magnitude at=1
 let pm_deg = 180 + phase_ugf
 print pm_deg
+
+* record for the datasheet's plot (scripts/plot_datasheet.py)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt magnitude phase
 .endc
 .end

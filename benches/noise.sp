@@ -30,5 +30,11 @@ noise v(vout) vsource dec 20 10 100k
 setplot noise2
 let vn_uvrms = onoise_total*1e6
 print vn_uvrms
+
+* record for the datasheet's plot (scripts/plot_datasheet.py): the density in V/sqrt(Hz)
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt onoise_spectrum
 .endc
 .end
