@@ -6,7 +6,7 @@ RTL := rtl/perlow_seq.sv
 VVP := build/rtl/perlow_seq.vvp
 BURST_DIR := build/signoff/perlow.sim.top/spec/top/tt
 
-.PHONY: all main check deps rtl layout signoff test figures pending crossings clean
+.PHONY: all main check deps rtl layout signoff test figures datasheet-plots pending crossings clean
 
 all: main
 
@@ -57,6 +57,34 @@ crossings: deps rtl layout
 
 figures: main
 	cp build/plots/burst.png doc/burst.png
+
+# DATASHEET PLOTS
+# The datasheet's main curves from simulations of this tree, outside CI (about 40 CPU-minutes, two
+# simulations at a time): doc/loadstep.png (tt, ss_cold, ff_hot), doc/loop.png (tt, 1 and 20 uA),
+# doc/noise.png (tt), doc/trim.png (tt, 10 mismatch samples) and doc/wake.png (tt, the top bench's
+# burst). Runs in build/datasheet/NAME, each with the command that made it in command.txt; every
+# plot names its commit (marked -dirty when tracked files other than the plots differ from it).
+DATASHEET := build/datasheet
+DATASHEET_loadstep := loadstep --corner tt,ss_cold,ff_hot --samples 0
+DATASHEET_loop := loop --corner tt --at iload=1u,20u --samples 0
+DATASHEET_noise := noise --corner tt --samples 0
+DATASHEET_trim := trim --corner tt --samples 10
+DATASHEET_top := top --corner tt --samples 0
+# one run into build/datasheet/NAME, then the command that made it
+datasheet_run = $(SIGNOFF) sim signoff/perlow.toml $(DATASHEET_$(1)) -j 2 --out $(DATASHEET)/$(1) && \
+	echo "signoff sim signoff/perlow.toml $(DATASHEET_$(1))" > $(DATASHEET)/$(1)/command.txt
+
+datasheet-plots: deps rtl layout
+	@mkdir -p $(DATASHEET)
+	@commit=$$(git rev-parse --short HEAD) && \
+	if [ -n "$$(git status --porcelain --untracked-files=no -- . ':!doc/*.png')" ]; then commit=$$commit-dirty; fi && \
+	echo $$commit > $(DATASHEET)/commit.txt && echo "commit: $$commit"
+	$(call datasheet_run,loadstep)
+	$(call datasheet_run,loop)
+	$(call datasheet_run,noise)
+	$(call datasheet_run,trim)
+	$(call datasheet_run,top)
+	$(PYTHON) scripts/plot_datasheet.py --runs $(DATASHEET) --out doc --commit $$(cat $(DATASHEET)/commit.txt)
 
 clean:
 	rm -rf build
