@@ -59,11 +59,12 @@ figures: main
 	cp build/plots/burst.png doc/burst.png
 
 # DATASHEET PLOTS
-# The datasheet's main curves from simulations of this tree, outside CI (about 40 CPU-minutes, two
-# simulations at a time): doc/loadstep.png (tt, ss_cold, ff_hot), doc/loop.png (tt, 1 and 20 uA),
-# doc/noise.png (tt), doc/trim.png (tt, 10 mismatch samples) and doc/wake.png (tt, the top bench's
-# burst). Runs in build/datasheet/NAME, each with the command that made it in command.txt; every
-# plot names its commit (marked -dirty when tracked files other than the plots differ from it).
+# The datasheet's main curves from simulations of this tree, outside CI (28 CPU-minutes, 18
+# minutes at two simulations at a time, at 6224bdd): doc/loadstep.png (tt, ss_cold, ff_hot),
+# doc/loop.png (tt, 1 and 20 uA), doc/noise.png (tt), doc/trim.png (tt, 10 mismatch samples) and
+# doc/wake.png (tt, the top bench's burst). Runs in build/datasheet/NAME, each with the command
+# that made it in command.txt; every plot names its commit (marked -dirty when tracked files other
+# than the plots differ from it).
 DATASHEET := build/datasheet
 DATASHEET_loadstep := loadstep --corner tt,ss_cold,ff_hot --samples 0
 DATASHEET_loop := loop --corner tt --at iload=1u,20u --samples 0

@@ -170,7 +170,10 @@ def plot_loadstep(runs, out, commit):
         vout.plot(ms, data["v(vout)"][keep], color=colour, lw=1, label=label)
         load.plot(ms, data["iload"][keep] * 1e6, color=colour, lw=1)
     vout.set_ylabel("vout (V)")
-    vout.legend(fontsize=6.5, frameon=False, loc="upper right")
+    # the legend above the traces, between the two edges
+    bottom, top = vout.get_ylim()
+    vout.set_ylim(bottom, top + 0.35 * (top - bottom))
+    vout.legend(fontsize=6.5, frameon=False, loc="upper left", bbox_to_anchor=(0.12, 1.0))
     load.set_ylabel("load (µA)")
     load.set_xlabel("time (ms)")
     for axis in (vout, load):
@@ -305,7 +308,7 @@ def plot_trim(runs, out, commit):
     volts.set_ylabel("vout (V)")
     volts.legend(fontsize=6.5, frameon=False, loc="upper right", ncol=1)
     top = max(high, max(untrimmed), highs.max())
-    volts.set_ylim(low - 0.02, top + 0.05)
+    volts.set_ylim(low - 0.02, top + 0.07)
     codes.plot(numbers, [row["code"] for row in table], "o", color="tab:purple", ms=4)
     codes.set_ylim(-0.5, 15.5)
     codes.set_yticks([0, 4, 8, 12, 15])

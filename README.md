@@ -130,6 +130,11 @@ Verilog, signoff) installed:
     make check    # CI's check: builds the RTL and the core's GDS, prints signoff/pending, runs
                   # pytest and signoff run on both configurations
 
+`make datasheet-plots` runs the load-step, loop, noise, trim and whole-circuit benches into
+build/datasheet/ and draws doc/loadstep.png, doc/loop.png, doc/noise.png, doc/trim.png and
+doc/wake.png (scripts/plot_datasheet.py); each plot names the commit and command of its run. It
+is not part of CI.
+
 Both install the Python packages they use (numpy, scipy, matplotlib, pytest) if they are
 missing. `.ci/run` calls `make check`. `make layout` builds build/gds/perlow_core.gds with
 KLayout from the kit's PCells; `make crossings` runs the block benches at the crossed corners
@@ -168,7 +173,7 @@ the drawn core (kind analog) on its own; it ends SIGNOFF PASS.
 | layout/ | the core's KLayout script and the script of its picture |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks, the command benches (trim search, whole-circuit burst, large-signal events, settled small-signal runs), their shared fixture and the crossing runs |
-| scripts/ | measurement code (measure.py), the test-case generator and the burst plot |
-| tests/ | pytest of the measurement code and the trim search; tests/cases/ holds the generated test waveforms, tests/faults/ the planted faults |
+| scripts/ | measurement code (measure.py), the test-case generator, the burst plot and the datasheet plots |
+| tests/ | pytest of the measurement code, the trim search and the datasheet plots; tests/cases/ holds the generated test waveforms, tests/faults/ the planted faults |
 | signoff/ | the macro's configuration (kind models) and the drawn core's (kind analog), the locked rows' copies and the pending list |
 | doc/ | design review table, design failures, crossing results, plots |
