@@ -51,13 +51,16 @@ as soon as pgood falls and raises it again after three good samples.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit 9eabd9e on this machine
-(8 cores, 30.9 minutes and 165 core-minutes of CPU in all, both configurations, tests and the GDS
-included, while `make crossings` ran beside it on three cores; the same figures again in clean-clone runs on their own of dfc197c (23.0 minutes, 170 core-minutes) and of 140a328 (26.0 minutes, 185 core-minutes), over the 150 that CI should hold to; see signoff/pending, ci_time), with the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C). The
-core (reference, diode, OTA and Miller capacitor) is its extracted layout; the other blocks are
-schematics with estimated wire loads. Its verdicts: SIGNOFF OPEN for signoff/perlow.toml (every
-failure on the pending list) and SIGNOFF PASS for signoff/perlow_core.toml. The worst value over
-the corners, and samples where a row has them, is given.
+Every figure below comes from one clean-clone run of `.ci/run` at commit 6208702 on this machine
+(8 cores, 32.2 minutes and 177.7 core-minutes of CPU in all, both configurations, tests and the
+GDS included, with other simulations of this work beside it), with the corners tt (1.8 V, 27 C),
+ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C). Every transistor figure is the same as in the
+clean-clone runs of 9eabd9e, dfc197c and 140a328; the 177.7 core-minutes are over the 150 that CI
+should hold to (signoff/pending, ci_time). The core (reference, diode, OTA and Miller capacitor)
+is its extracted layout; the other blocks are schematics with estimated wire loads. Its
+verdicts: SIGNOFF OPEN for signoff/perlow.toml (every failure on the pending list) and SIGNOFF
+PASS for signoff/perlow_core.toml. The worst value over the corners, and samples where a row has
+them, is given. doc/datasheet.md has every row at every corner.
 
 | row | limit | result |
 |---|---|---|
@@ -84,7 +87,15 @@ the corners, and samples where a row has them, is given.
 | boost idle while regulating, nominal and 5 samples (tt, ss_cold) | diode Vsg at most 200 mV | 59.2 mV; 85.8 mV (ss_cold) |
 | output noise, 10 Hz to 100 kHz (stretch) | at most 300 uVrms | 428.8 uVrms (ff_hot), missed, printed |
 | dropout at 20 uA (stretch) | at most 250 mV | 97.6 mV (ss_cold) |
+| model against transistors, 1 to 5 uA step undershoot | within 20% | 9.1% (tt), 5.3% (ss_cold), 13.0% (ff_hot) |
+| model's output at code 8, no mismatch (project row) | 1.12 to 1.28 V | 1.1553 V (ff_hot) to 1.2544 V (ss_cold) |
+| sequencer bench in Icarus, failed checks | 0 | 0 of 64 checks |
+| sequencer reset test, unknown outputs | 0 | 0 in 10059 samples |
+| sequencer through the stock OpenROAD flow: violations | 0 | 0 (DRC, antenna, slew, capacitance, fanout) |
+| sequencer worst slack, 5% derate, slow / fast | at least 0 ns | 0.346 / 0.109 ns (hold; setup 19.1 / 19.6 ns) |
 | planted circuit fault (clamp bulk on vout) | caught | caught by line_regulation (617.1 mV at ff_hot) |
+| planted circuit fault in the model's parameters (divider's top segment 8 legs for 71) | caught | caught by model_centre (1.0373 V at ff_hot) |
+| planted logic fault (ready on two good samples) | caught | caught by logic_bench (10 failed checks) |
 | drawn core: DRC, LVS, start-up alone, area | 0 errors, match | 0 errors, match, 16.5 nA, 49941 um2 |
 
 The wake-up's parts in the same run (top bench): en through the synchroniser 81.5 us, the
@@ -112,11 +123,11 @@ The core is 271.2 x 184.2 um (49941 um2). `signoff run signoff/perlow_core.toml`
 zero DRC errors in the kit's deck, an LVS match and the start-up row on the extracted netlist
 alone; its planted layout fault (one K unit's drain on nbias) is caught by LVS.
 
-The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints, with
-their figures: the burst peak and the load release after three recorded attempts each
-(doc/failures.md), the output noise (a stretch row), one crossing whose loop operating point was
-not found (ff_cold_30, mismatch sample 2), pgood's edge into the sequencer, slower than the
-kit's Liberty covers, and the model view and the datasheet, not built yet. The
+The rows not yet met are listed in `signoff/pending`, which CI prints, with their figures: the
+burst peak and the load release after three recorded attempts each (doc/failures.md), the output
+noise (a stretch row), one crossing whose loop operating point was not found (ff_cold_30,
+mismatch sample 2), pgood's edge into the sequencer, slower than the kit's Liberty covers, and
+CI's time. The
 crossing runs (doc/crossings.md, `make crossings`) are of 9eabd9e. The transient benches
 start in power-down, and signoff notes that their first operating point converged only through
 ngspice's transient fallback; every figure is taken after the enables rise and the circuit
@@ -141,6 +152,10 @@ missing. `.ci/run` calls `make check`. `make layout` builds build/gds/perlow_cor
 KLayout from the kit's PCells; `make crossings` runs the block benches at the crossed corners
 outside CI and writes doc/crossings.md. `make logic` runs the sequencer's self-checking bench
 and reset test in Icarus (benches/logic/), as the sign-off's logic bench does.
+`make records` takes the model's parameters at tt, ss_cold and ff_hot (the bench `model`) and
+runs bursts at 1 Hz over 5 s and at 10 Hz over 2 s on the model, fed by the piezoelectric
+source's equivalent, into doc/records.md and doc/records.png (benches/records.py); it takes about
+20 CPU-minutes and is not part of CI.
 `make flow` runs the sequencer through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in
 $FLOW_HOME, platform ihp-sg13g2) into build/flow: flow/run_flow.py, which is also the bench
 `flow` of signoff/perlow.toml. It prints the routed violations (detailed router's DRC, antenna,
@@ -153,8 +168,8 @@ The project needs `signoff`, the sign-off tool installed on this machine; it is 
 repository. `signoff run signoff/perlow.toml` runs every bench at every corner and holds each
 figure to the specification's locked rows (signoff/perlow.limits.toml) and the project's own
 rows for the design review (doc/design_review.rst). Its last line is the verdict, and only
-SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, not signed off: the model is not built, and two large-signal rows are unmet after three attempts each, all in
-`signoff/pending`. `signoff run signoff/perlow_core.toml` signs off the drawn core (kind analog)
+SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, not signed off: two large-signal rows are unmet after three
+attempts each, and the items in `signoff/pending` stand open. `signoff run signoff/perlow_core.toml` signs off the drawn core (kind analog)
 on its own; it ends SIGNOFF PASS.
 
 ## Where the design departs from the specification's words
@@ -182,4 +197,6 @@ on its own; it ends SIGNOFF PASS.
 | scripts/ | measurement code (measure.py), the test-case generator, the burst plot, the datasheet plots and the datasheet's table |
 | tests/ | pytest of the measurement code, the trim search, the logic bench and the datasheet plots; tests/cases/ holds the generated test waveforms, tests/faults/ the planted faults |
 | signoff/ | the macro's configuration (kind models) and the drawn core's (kind analog), the locked rows' copies and the pending list |
-| doc/ | design review table, design failures, crossing results, plots |
+| model/ | the Verilog-A model of the macro (OpenVAF) |
+| flow/ | the sequencer's OpenROAD flow: configuration, SDC, hooks and the script that runs and reads it |
+| doc/ | datasheet, design review table, design failures, crossing results, burst records on the model, plots |
