@@ -80,27 +80,51 @@ def deck_head(env, title):
 # Every code is measured in a transient of its own that wakes the macro with that code held and
 # runs for SEARCH_TIME, about where a trial ended in the successive-approximation search that
 # came before (650 to 1100 us, a wake-up and 150 us code steps); code 8's transient also gives
-# the taps, the untrimmed output and vref at the end of the wake-up. The search ends as soon as
-# no code is wanted. The check wakes the macro again at 27, 0 and 70 C with the chosen code held,
-# and a last wake-up at 27 C repeats the search's vref for DR-7. No figure follows a code step
+# the taps and the untrimmed output at the end of the wake-up, and every code's transient its vref
+# there. The search ends as soon as no code is wanted. The check wakes the macro again at 0, 70
+# and 27 C with the chosen code held. The 27 C wake-up comes last and is DR-7's repeat: until
+# SEARCH_TIME its code, input, load and steps are those of the chosen code's own search
+# transient, so its vref at the end of the wake-up equals the search's unless a new analysis
+# redrew the sample. It replaced a last wake-up at code 8 that repeated the search's first
+# transient, one transient in six or seven; with 1 us steps every figure and check point of tt
+# sample 1 stayed the same to the last printed digit. No figure follows a code step
 # inside a transient: KLU keeps the pivot order of its last full factorization, which a step of
 # the tree's switches can leave unfit, so that Newton fails at 0.5 us steps (doc/failures.md, tt
 # sample 7). Against that search with 0.5 us steps, the 27 C check continuing its transient,
 # every code was the same and every check point within 0.11 mV (tt and ss_cold samples 1 and 2,
 # ff_hot sample 1); tt sample 7, where that bench stopped in its check, chose code 7 as its
 # search had.
+#
+# STEPS
+# A step is at most MAX_STEP in the holds; at a wake-up, a load step or the input's arrival the
+# truncation error keeps it far shorter. MAX_STEP was 1 us. At 3 us, with the 27 C wake-up as
+# DR-7's repeat, `signoff sim signoff/perlow.toml trim --corner C --samples N` chose every code
+# as before, vout_min, vout_max and vout_untrimmed moved by at most 0.26 mV, every check point by
+# at most 0.44 mV and sample_shift_mv stayed 0 (tt samples 1 to 10, ss_cold and ff_hot samples 1
+# to 3, against the bench before), and the search alone, as the top and events benches run it,
+# kept codes 8, 4 and 11 at tt, ss_cold and ff_hot without mismatch (run by hand on signoff's
+# netlist). The points that move are those still settling at the end of
+# their interval, chiefly 3.0 V and 20 uA, 200 us after the input arrives. Run side by side with
+# the bench before, tt sample 1 took 96 CPU seconds against 131, ss_cold sample 1 91 against 113
+# and ff_hot sample 3 114 against 149; the Newton iterations fell by 19.5 to 22.5% (those three
+# and tt samples 2 and 7). The run's time is now in its five or six wake-ups from power-down
+# (operating point, enable edge, reference start), its ten load steps and its operating points
+# where ngspice falls back to a transient (doc/failures.md, trim bench CPU). At 2 us the check
+# points moved by at most 0.28 mV (tt samples 1 and 7, ss_cold sample 1, ff_hot sample 3) and tt
+# sample 1 took 104 s beside the 96; at 5 us one moved by 0.89 mV (ss_cold sample 1, 70 C); a
+# step as long as WINDOW can leave a window without a time point.
 WAKE = 500e-6          # enables at 10 us
 SEARCH_TIME = 800e-6   # each searched code's figure is the mean over its last 20 us
 VIN_TIME = 200e-6      # after vin arrives at its level
 LOAD_TIME = 300e-6
 WINDOW = 20e-6         # each figure is the mean over the last 20 us of its interval
 EDGE = 1e-6
-MAX_STEP = 1e-6        # see doc/failures.md, trim search cost
+MAX_STEP = 3e-6        # see STEPS above
 TRIALS = 3             # code 8, then up to two codes more
 MARGIN = 2e-3          # estimates from a measured code one step away were within 0.2 mV
 STORAGE_TAU = 100e-6   # bench supply, 1 kohm into 100 nF
 CHECK_POINTS = [(2.3, 20e-6), (2.3, 1e-6), (1.6, 1e-6), (1.6, 20e-6), (3.0, 20e-6), (3.0, 1e-6)]
-CHECK_TEMPS = (27, 0, 70)
+CHECK_TEMPS = (0, 70, 27)   # 27 C last: its wake-up is DR-7's repeat
 TAPS = 16
 
 
@@ -228,12 +252,12 @@ def _measure_code(first):
     its output at the end of SEARCH_TIME; code 8's, first, also gives the taps, vref and the
     untrimmed output at the end of the wake-up."""
     lines = ["delete all"] + _hold_code("kept[3]")
+    window = f"from={WAKE - WINDOW:.6g} to={WAKE:.6g}"
     lines += [f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {SEARCH_TIME:.6g} 0 {MAX_STEP:.3g}",
-              "let trial = kept[3]"]
+              "let trial = kept[3]",
+              f"meas tran vref_search avg v(xdut.vref) {window}", "let vrefs[$&trial] = vref_search"]
     if first:
-        window = f"from={WAKE - WINDOW:.6g} to={WAKE:.6g}"
-        lines += [f"meas tran vref_search avg v(xdut.vref) {window}", "let kept[0] = vref_search",
-                  f"meas tran vuntrimmed avg v(vout) {window}", "let kept[4] = vuntrimmed"]
+        lines += [f"meas tran vuntrimmed avg v(vout) {window}", "let kept[4] = vuntrimmed"]
         for tap in range(TAPS):
             lines += [f"meas tran vtap avg v(xdut.xdiv.tap{tap}) {window}", f"let taps[{tap}] = vtap"]
     lines += [f"meas tran vcode avg v(vout) from={SEARCH_TIME - WINDOW:.6g} to={SEARCH_TIME:.6g}",
@@ -246,28 +270,34 @@ def search_control():
 
     Results that later plots read live in vectors made before the first analysis: outputs holds
     each measured code's vout (-1 where not measured), taps each tap's voltage at code 8,
-    estimates the outputs estimated from the nearest measured code; kept[0] is vref at 27 C and
-    2.3 V in the search, the figure that must not move while the sample is kept (kept[2] is the
-    same figure after the check, in a transient of its own), kept[1] the chosen code, kept[3] the
-    code being measured and kept[4] the untrimmed output, code 8's at the end of the wake-up, the
-    interval that DR-7 repeats."""
+    estimates the outputs estimated from the nearest measured code, vrefs each measured code's
+    vref at the end of its wake-up; kept[0] is vref at 27 C and 2.3 V in the chosen code's search
+    transient, the figure that must not move while the sample is kept (kept[2] is the same figure
+    after the check, in the check's 27 C wake-up), kept[1] the chosen code, kept[3] the code being
+    measured and kept[4] the untrimmed output, code 8's at the end of the wake-up."""
     lines = [f"let outputs = vector({TAPS})*0 - 1", f"let taps = vector({TAPS})", f"let estimates = vector({TAPS})*0 - 1",
-             "let kept = vector(5)", "let kept[3] = 8", f"let points = vector({len(CHECK_POINTS) * len(CHECK_TEMPS)})"]
+             f"let vrefs = vector({TAPS})", "let kept = vector(5)", "let kept[3] = 8",
+             f"let points = vector({len(CHECK_POINTS) * len(CHECK_TEMPS)})"]
     lines += _measure_code(first=True)
     # each further code only if one is wanted, nested in the one before: the search ends there
     for _ in range(TRIALS - 1):
         lines += ["if wanted gt 0", "let kept[3] = next"] + _measure_code(first=False)
     lines += ["end"] * (TRIALS - 1)
-    lines += ["let chosen = best", "let search_open = wanted", "let kept[1] = chosen", "let vout_untrimmed_v = kept[4]",
+    lines += ["let chosen = best", "let search_open = wanted", "let kept[1] = chosen", "let kept[0] = vrefs[$&chosen]",
+              "let vout_untrimmed_v = kept[4]",
               "print outputs", "print estimates", "print vout_untrimmed_v chosen search_open"]
     return "\n".join(lines) + "\n"
 
 
 def check_control():
-    """Control lines of the check: the chosen code over 27, 0 and 70 C, input and load, each
+    """Control lines of the check: the chosen code over 0, 70 and 27 C, input and load, each
     temperature a new transient from power-down with the chosen code held. At 0 and 70 C the
     macro wakes at the first point; at 27 C it wakes at 2.3 V and 10 uA and the points follow
-    at the times they had when the check continued the search's transient."""
+    at the times they had when the check continued the search's transient.
+
+    The 27 C transient comes last and is DR-7's repeat: until SEARCH_TIME its code, input, load
+    and steps are those of the chosen code's own search transient, so vref at the end of its
+    wake-up (kept[2]) must equal the search's (kept[0]) unless a new analysis redrew the sample."""
     lines = []
     for block, temperature in enumerate(CHECK_TEMPS):
         if temperature == TRIM_TEMP:
@@ -280,22 +310,14 @@ def check_control():
         lines += ["delete all", f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
         lines += _hold_code("kept[1]")
         lines += [f"option temp = {temperature}", saved(), f"tran 1u {ends[-1]:.6g} 0 {MAX_STEP:.3g}"]
+        if temperature == TRIM_TEMP:
+            lines += [f"meas tran vref_check avg v(xdut.vref) from={WAKE - WINDOW:.6g} to={WAKE:.6g}",
+                      "let kept[2] = vref_check"]
         for index, end in enumerate(ends):
             vin, load = CHECK_POINTS[index]
             lines += [f"meas tran vpoint avg v(vout) from={end - WINDOW:.6g} to={end:.6g}",
                       f"let points[{len(CHECK_POINTS) * block + index}] = vpoint",
                       f"echo point {temperature} C {vin} V {load * 1e6:g} uA $&vpoint"]
-
-    # DR-7: the search's first transient once more (code 8, 27 C, 2.3 V, 10 uA, from power-down,
-    # the same length and steps), so that a mismatch sample redrawn by a new analysis would show
-    # against the search's vref; a shorter run differed by up to 0.6 uV (tt, 10 samples), which
-    # signoff reads as a figure not printed in mV
-    lines += ["delete all"] + _hold_code("8")
-    lines += [f"alter @vsource[pwl] = [ 0 {TRIM_VIN} 1 {TRIM_VIN} ]",
-              f"alter @isetting[pwl] = [ 0 {TRIM_LOAD_A:.6g} 1 {TRIM_LOAD_A:.6g} ]",
-              f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {SEARCH_TIME:.6g} 0 {MAX_STEP:.3g}",
-              f"meas tran vref_check avg v(xdut.vref) from={WAKE - WINDOW:.6g} to={WAKE:.6g}",
-              "let kept[2] = vref_check"]
     lines += ["let vout_min_v = vecmin(points)", "let vout_max_v = vecmax(points)",
               "let sample_shift_mv = abs(kept[2] - kept[0])*1e3",
               "print vout_min_v vout_max_v sample_shift_mv"]

@@ -374,3 +374,33 @@ added to that transient the deck converged, to two different states: with 20 us,
 under vref and 69.6 deg; with 100 us, fb 3.6 mV over vref and 23.8 deg, the bench's load mirror
 at another voltage. Both states held over a 6 ms transient. Which, if either, the product would
 reach has not been worked out; the row stands in signoff/pending (crossing_loop_ff_cold_30).
+
+## Trim bench CPU: what did not cut it
+The trim bench took about 81 of CI's 185 core-minutes; the aim was 40% less with every code kept
+and vout_min, vout_max and vout_untrimmed within 0.5 mV. What was kept (benches/perlow_command.py,
+TRIM SEARCH and STEPS: the 27 C check's wake-up as DR-7's repeat, steps of at most 3 us) took 20
+to 26% less CPU beside the old bench. Tried on the bench's own deck, run by hand on signoff's
+header and netlist, and dropped:
+- Steps of at most 5 us: a check point moved by 0.89 mV (ss_cold sample 1, 70 C, 3.0 V, 20 uA).
+  At 20 us the 20 us windows at the end of the wake-up held no time point ('out of interval'),
+  so the search had no taps and chose code 8 (tt sample 1), a failure the bench reports.
+- trtol 2 and 7 in the deck, with 3 us steps: 'timestep too small' at node vin 8 times in six
+  runs (trtol 7 at tt sample 1, ss_cold sample 1 and ff_hot sample 3, trtol 2 at tt sample 1;
+  in wake-ups at 17 to 148 us and after load steps); with trtol 2, ff_hot sample 3 moved a check
+  point by 0.71 mV. With trtol 3 and 5 us steps
+  the 0 C check of tt sample 1 stopped 45 us after its 20 to 1 uA load step.
+- Cheaper power-down operating points. The figures at the end of a wake-up depend on which state
+  ngspice's operating point reaches there: skipping gmin stepping (option gminsteps=0) moved a
+  check point by 13.7 mV (ff_hot sample 3, 0 C, 2.3 V, 20 uA) and the untrimmed output by 7.1 mV
+  (tt sample 1); skipping the first Newton attempt and both steppings moved the 0 C point of tt
+  sample 1 by 6.8 mV. Those operating points are no small cost: where gmin and source stepping
+  fail and ngspice falls back to its transient operating point they take 2200 to 4400 Newton
+  iterations each, 20000 of the 85000 of tt sample 7 (every 27 C one there). The bench keeps
+  ngspice's default path; the dependence itself is not mended (compare the events deck's entry
+  above).
+- itl4 40, bypass, maxord 3 and noopiter gave the same time points and iterations.
+- Shorter holds. Between the window 100 us before the end of its interval and the last one,
+  a check point moved by 0.03 to 8 mV after a load step and by 5 to 30 mV after the input's
+  arrival (tt sample 1), and at 3 us steps the holds are no longer where the time goes: the five
+  or six wake-ups (about 900 time points each, a third of them at the enable's edge) and the ten
+  load steps (up to about 450 each) are, with the fallback operating points.
