@@ -167,7 +167,7 @@ def parameters(params_dir):
 def main():
     if len(sys.argv) != 4:
         sys.exit(__doc__)
-    build, out_md, out_png = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
+    build, out_md, out_png = Path(sys.argv[1]).resolve(), Path(sys.argv[2]), Path(sys.argv[3])
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     lines = ["# Burst records on the model", "",
@@ -179,7 +179,8 @@ def main():
              "The enables follow the sequencer's timing on each burst; the sequencer is not simulated.",
              f"The regulator is awake from {WAKE_DELAY * 1e3:g} ms to {SLEEP * 1e3:g} ms after each burst's start. Wake is from en to",
              f"vout within 2% of its settled value; vout's range is judged from {SETTLE * 1e3:g} ms after pass_en to sleep,",
-             "wherever the rail is at 1.6 V or more. These are model figures, not transistor ones.", ""]
+             "wherever the rail is at 1.6 V or more. These are model figures, not transistor ones, and",
+             "the model is not faithful to the rail's fast edges (doc/datasheet.md, Model).", ""]
     failed = []
     plotted = None
     for corner in CORNERS:
