@@ -41,6 +41,8 @@ PASS_LIN = (2.905e-3, 3.295e-3)
 FF_FALL = (3.41e-3, 3.42e-3)   # second half of the 20 us fall
 FF_RISE = (3.51e-3, 3.52e-3)
 SLOPE = 0.2 / 20e-6            # the input ramp's rate, V/s
+VSG_HELD = 0.6                 # the gate's depth under vin where blocks.sp holds it (vgate dc 0.6)
+TEMP_STEP = 5                  # blocks.sp's reference is taken this far either side of the corner
 SWEEP_NAMES = ["vin", "vout", "gate", "fb", "vref", "bias_ok", "pgood_hv",
                "i_core", "i_pass_block", "i_vout", "i_source", "i_gate"]
 
@@ -60,8 +62,8 @@ def settled_deck(name, env, substitutions=()):
 
 def small_signal(env):
     """Operating point, small-signal figures and the reference's slope (blocks.sp)."""
-    text = settled_deck("blocks", env, [("@TEMP_HOT@", f"{env['temp'] + 5:g}"),
-                                        ("@TEMP_COLD@", f"{env['temp'] - 5:g}")])
+    text = settled_deck("blocks", env, [("@TEMP_HOT@", f"{env['temp'] + TEMP_STEP:g}"),
+                                        ("@TEMP_COLD@", f"{env['temp'] - TEMP_STEP:g}")])
     log = run_ngspice(text, "blocks", env["folder"])
     require_transient_op(log)
     return printed_values(log, ["vref_v", "iota0_a", "iblocks_a", "ipass_a", "gm_s", "gout_s",
@@ -184,7 +186,7 @@ def parameters(env):
     data = sweeps(env, small["vref_v"])
     taps = divider(env)
     p = {"tnom": env["temp"], "vref0": small["vref_v"],
-         "vref_tc": (small["vref_hot_v"] - small["vref_cold_v"]) / 10}
+         "vref_tc": (small["vref_hot_v"] - small["vref_cold_v"]) / (2 * TEMP_STEP)}
 
     # supply and enable
     t, vin = data["time"], data["vin"]
@@ -202,7 +204,7 @@ def parameters(env):
 
     # error amplifier: small signal from blocks.sp, limits and boost from the sweep
     p["gm"], p["gout"] = small["gm_s"], small["gout_s"]
-    p["vsg0"] = 0.6
+    p["vsg0"] = VSG_HELD
     p["vos"] = -small["iota0_a"] / small["gm_s"]
     amp = window(data, AMP)
     error = amp["fb"] - amp["vref"]
@@ -285,8 +287,7 @@ def bench():
     env = environment()
     values, fits = parameters(env)
     osdi = compile_model(env)
-    model_parameters = {name: value for name, value in values.items()}
-    text = with_model(prepare((ROOT / "benches" / "loadstep.sp").read_text(), env), osdi, model_parameters)
+    text = with_model(prepare((ROOT / "benches" / "loadstep.sp").read_text(), env), osdi, values)
     log = run_ngspice(text, "loadstep_model", env["folder"])
     model = printed_values(log, UNDERSHOOT)
     transistors = loadstep_transistors(env)
