@@ -427,3 +427,15 @@ header and netlist, and dropped:
   arrival (tt sample 1), and at 3 us steps the holds are no longer where the time goes: the five
   or six wake-ups (about 900 time points each, a third of them at the enable's edge) and the ten
   load steps (up to about 450 each) are, with the fallback operating points.
+
+## pgood's edge: a kit buffer at the end of perlow_ls_dn, not merged
+pgood leaves perlow_ls_dn's long-channel stages with 10 to 90% edges of 36 to 301 ns, beyond the
+2.5 ns of input transition that the kit's Liberty covers (signoff/pending, pgood_edge). Tried on
+a side branch (commit 0e21c60): the block ends in the kit's sg13g2_buf_1 and the pgood bench
+prints pgood's edges, held by a new row at 2.5 ns. In that commit's clean-clone CI run every
+edge fell within one 1 ns time step, but the pgood bench at ss_cold mismatch sample 5 found no
+falling trip inside its slow-sag window: the buffer's devices move the mismatch draws of the
+blocks netlisted after them, and in the new draw fb sat 20 mV under vref while regulating, so
+pgood fell during the rail's first drop, before the window. The run ended SIGNOFF FAIL and the
+change was not merged; whether the bench's window or the circuit should answer was not worked
+out.
