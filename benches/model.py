@@ -18,7 +18,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from perlow_command import BenchError, ROOT, environment, main, printed_values, report, run_ngspice
-from settled import OPTRAN, prepare, require_transient_op
+from settled import prepare, require_transient_op, with_transient_op
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from measure import MeasureError, average, crossing, read_wrdata  # noqa: E402
@@ -55,7 +55,7 @@ def settled_deck(name, env, substitutions=()):
     left = re.search(r"@\w+@", text)
     if left:
         raise BenchError(f"{name}.sp: the placeholder {left.group(0)} is left")
-    return re.sub(r"^\.control\b", f".control\n{OPTRAN}", text, count=1, flags=re.I | re.M)
+    return with_transient_op(text)
 
 
 # BLOCK SIMULATIONS
@@ -112,6 +112,8 @@ def window(data, span):
 
 
 def ekv(v):
+    """EKV interpolation, ln^2(1 + e^(v/2)), as model/perlow.va has it (its large-v branch kept
+    as first written: np.logaddexp moved the fitted law in its ninth digit)."""
     return np.log1p(np.exp(np.minimum(v / 2, 60))) ** 2 + np.where(v / 2 > 60, (v / 2) ** 2 - 3600, 0)
 
 
@@ -147,7 +149,7 @@ def fit_pass(data, ut):
 def boost_current(parameters, x):
     edge, g, limit = parameters
     w = 2e-3
-    soft = np.where((x - edge) / w > 30, x - edge, w * np.log1p(np.exp(np.minimum((x - edge) / w, 30))))
+    soft = w * np.logaddexp(0, (x - edge) / w)
     return limit * np.tanh(g * soft / limit)
 
 
@@ -252,11 +254,9 @@ def before_step(log):
     return float(found[0])
 
 
-def loadstep_transistors(env):
-    """benches/loadstep.sp as the load-step row runs it."""
-    text = prepare((ROOT / "benches" / "loadstep.sp").read_text(), env)
-    log = run_ngspice(text, "loadstep_transistors", env["folder"])
-    return printed_values(log, UNDERSHOOT)
+def model_card(values):
+    """The model's parameters as a .model line's assignments."""
+    return " ".join(f"{name}={value:.8g}" for name, value in values.items())
 
 
 def with_model(text, osdi, values):
@@ -265,7 +265,7 @@ def with_model(text, osdi, values):
     instance = re.compile(r"^xdut (.*) perlow\s*$", re.M)
     if len(instance.findall(text)) != 1:
         raise BenchError("the deck does not instantiate the macro once as xdut")
-    card = " ".join(f"{name}={value:.8g}" for name, value in values.items())
+    card = model_card(values)
     text = instance.sub(lambda m: f"ndut {m.group(1)} perlow_model\n.model perlow_model perlow {card}",
                         text)
     # OpenVAF's module comes in before the netlist is read; with no other control line, batch
@@ -287,10 +287,11 @@ def bench():
     env = environment()
     values, fits = parameters(env)
     osdi = compile_model(env)
-    text = with_model(prepare((ROOT / "benches" / "loadstep.sp").read_text(), env), osdi, values)
-    log = run_ngspice(text, "loadstep_model", env["folder"])
+    # benches/loadstep.sp as the load-step row runs it, then with the model in the macro's place
+    loadstep = prepare((ROOT / "benches" / "loadstep.sp").read_text(), env)
+    log = run_ngspice(with_model(loadstep, osdi, values), "loadstep_model", env["folder"])
     model = printed_values(log, UNDERSHOOT)
-    transistors = loadstep_transistors(env)
+    transistors = printed_values(run_ngspice(loadstep, "loadstep_transistors", env["folder"]), UNDERSHOOT)
     error = 100 * abs(model["undershoot_mv"] - transistors["undershoot_mv"]) / transistors["undershoot_mv"]
     report({**{f"p_{name}": value for name, value in values.items()}, **fits,
             "vout_nominal_v": before_step(log),

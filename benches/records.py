@@ -24,6 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 from measure import MeasureError, read_wrdata  # noqa: E402
+from model import model_card  # noqa: E402
 from perlow_command import BenchError, run_ngspice  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -76,7 +77,7 @@ def logic_source(starts, delay_on, level="{vlogic}"):
 def deck(params_dir, corner, rate, length, values, osdi):
     points, starts = strain_source(rate, length)
     pwl = " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
-    card = " ".join(f"{name}={value:.8g}" for name, value in values.items())
+    card = model_card(values)
     header = params_dir / "header.spice"
     netlist = params_dir / "cells.spice"
     return f"""Perlow burst record on the model, {corner}, {rate:g} Hz over {length:g} s

@@ -35,6 +35,11 @@ def prepare(text, env):
     return title + "\n" + head + rest
 
 
+def with_transient_op(text):
+    """The deck with ngspice's transient operating point set first in its .control block."""
+    return re.sub(r"^\.control\b", f".control\n{OPTRAN}", text, count=1, flags=re.I | re.M)
+
+
 def require_transient_op(log):
     """Fail unless the log shows that ngspice's transient operating point finished."""
     if "Transient op finished successfully" not in log:
@@ -48,8 +53,7 @@ def bench(deck):
         raise BenchError(f"{deck} has no .control block")
     if re.search(r"^\.nodeset\b", text, re.I | re.M):
         raise BenchError(f"{deck} sets nodesets, which would seed the transient operating point")
-    text = re.sub(r"^\.control\b", f".control\n{OPTRAN}", text, count=1, flags=re.I | re.M)
-    log = run_ngspice(text, "settled", env["folder"])
+    log = run_ngspice(with_transient_op(text), "settled", env["folder"])
     require_transient_op(log)
     printed = re.findall(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
     if not printed:

@@ -64,6 +64,17 @@ class Run:
             raise PlotError(f"{folder}: no such run folder")
         return folder
 
+    def cases(self):
+        """The names of the run's case folders (a corner, a sample, a load point)."""
+        return sorted(path.name for path in (self.folder / "spec" / self.bench).iterdir() if path.is_dir())
+
+    def only_case(self):
+        """The run's one case, for a bench run at one corner and no samples."""
+        cases = self.cases()
+        if len(cases) != 1:
+            raise PlotError(f"{self.folder}: {len(cases)} {self.bench} cases, expected one: {cases}")
+        return cases[0]
+
 
 def circuit(folder):
     """Which netlists the run simulated: the core's extracted view, the other blocks' schematics."""
@@ -153,7 +164,7 @@ def small(axis):
 
 def plot_loadstep(runs, out, commit):
     run = Run(runs, "loadstep", "loadstep")
-    corners = sorted((path.name for path in (run.folder / "spec" / "loadstep").iterdir() if path.is_dir()),
+    corners = sorted(run.cases(),
                      key=lambda name: list(CORNER_COLOURS).index(name) if name in CORNER_COLOURS else 99)
     if not corners:
         raise PlotError(f"{run.folder}: no load-step case")
@@ -234,10 +245,7 @@ def plot_loop(runs, out, commit):
 
 def plot_noise(runs, out, commit):
     run = Run(runs, "noise", "noise")
-    cases = sorted(path.name for path in (run.folder / "spec" / "noise").iterdir() if path.is_dir())
-    if len(cases) != 1:
-        raise PlotError(f"{run.folder}: {len(cases)} noise cases, expected one: {cases}")
-    corner = cases[0]
+    corner = run.only_case()
     folder = run.case(corner)
     data = read_wrdata(folder / "noise.txt", ["onoise_spectrum"], scale="frequency",
                        single_scale=True, header=True)
@@ -279,7 +287,7 @@ def trim_window():
 
 def plot_trim(runs, out, commit):
     run = Run(runs, "trim", "trim")
-    cases = [path.name for path in (run.folder / "spec" / "trim").iterdir() if path.is_dir()]
+    cases = run.cases()
     samples = sorted((case for case in cases if re.fullmatch(r"\w+_sample_\d+", case)),
                      key=lambda case: int(case.rsplit("_", 1)[1]))
     if not samples or len(samples) != len(cases):
@@ -328,10 +336,7 @@ def plot_trim(runs, out, commit):
 
 def plot_wake(runs, out, commit):
     run = Run(runs, "top", "top")
-    cases = sorted(path.name for path in (run.folder / "spec" / "top").iterdir() if path.is_dir())
-    if len(cases) != 1:
-        raise PlotError(f"{run.folder}: {len(cases)} top cases, expected one: {cases}")
-    corner = cases[0]
+    corner = run.only_case()
     folder = run.case(corner)
     path = folder / "burst.txt"
     single, names = layout(path)

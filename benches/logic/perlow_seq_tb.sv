@@ -209,6 +209,22 @@ module perlow_seq_tb;
         end
     endtask
 
+    // The rail lost in mid-cycle: pgood falls within two edges, and ready in the same time step.
+    // Gives the count of ready's falls before it.
+    task automatic lose_rail(output int unsigned ready_before);
+        bit          seen;
+        int unsigned pgood_before;
+        ready_before = falls[READY];
+        pgood_before = falls[PGOOD];
+        mid_cycle();
+        rail = 1'b0;
+        wait_count(PGOOD, 1'b0, pgood_before, 2, seen);
+        check("pgood_falls", seen, "the model's pgood did not fall with the rail (bench)");
+        check("ready_falls_with_pgood",
+              seen && falls[READY] == ready_before + 1 && fall_at[READY] == fall_at[PGOOD],
+              fall_times(ready_before));
+    endtask
+
     // Enable change: the outputs move on edge SYNC_EDGES after it.
     task automatic expect_ref_en_rise(input int unsigned enabled, input int unsigned count_then);
         bit seen;
@@ -294,15 +310,8 @@ module perlow_seq_tb;
         // READY CLEARED AT ONCE
         // The rail dips for two clocks: ready falls in the time step in which pgood falls.
         next_case("ready_cleared");
-        ready_falls = falls[READY];
-        pgood_falls = falls[PGOOD];
-        mid_cycle();
-        rail = 1'b0;
-        wait_count(PGOOD, 1'b0, pgood_falls, 2, seen);
-        check("pgood_falls", seen, "the model's pgood did not fall with the rail (bench)");
+        lose_rail(ready_falls);
         check("ready_falls", falls[READY] == ready_falls + 1 && ready === 1'b0, outputs());
-        check("ready_falls_with_pgood", seen && falls[READY] == ready_falls + 1 && fall_at[READY] == fall_at[PGOOD],
-              fall_times(ready_falls));
         edges(2);
         check("ready_stays_low", ready === 1'b0 && falls[READY] == ready_falls + 1, outputs());
         mid_cycle();
@@ -347,14 +356,7 @@ module perlow_seq_tb;
         next_case("rail_lost");
         ref_rises   = rises[REF_EN];
         pass_rises  = rises[PASS_EN];
-        ready_falls = falls[READY];
-        pgood_falls = falls[PGOOD];
-        mid_cycle();
-        rail = 1'b0;
-        wait_count(PGOOD, 1'b0, pgood_falls, 2, seen);
-        check("pgood_falls", seen, "the model's pgood did not fall with the rail (bench)");
-        check("ready_falls_with_pgood", seen && falls[READY] == ready_falls + 1 && fall_at[READY] == fall_at[PGOOD],
-              fall_times(ready_falls));
+        lose_rail(ready_falls);
         edges(10);
         check("rail_gone", vout < 0.05, $sformatf("vout %0.3f V (bench model)", vout));
         check("ready_low_without_rail", ready === 1'b0 && falls[READY] == ready_falls + 1, outputs());
