@@ -54,7 +54,8 @@ as soon as pgood falls and raises it again after three good samples.
 Every figure below comes from one clean-clone run of `.ci/run` at commit 1ac02a8 on this machine
 (8 cores, 32.9 minutes and 213.4 core-minutes of CPU in all, both configurations, tests and the
 GDS included), with the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C);
-the run of d4082d9 gave the same figures. Every transistor figure outside the trim rows is the
+the runs of d4082d9 and of d368263 (which only reorganises bench code; 28.1 minutes and 190.8
+core-minutes) gave the same figures. Every transistor figure outside the trim rows is the
 same as in the clean-clone runs of 9eabd9e, dfc197c, 140a328 and 6208702; the trim bench's cut
 (steps of up to 3 us, one wake-up fewer) moved its figures by at most 0.53 mV. The core
 (reference, diode, OTA and Miller capacitor) is its extracted layout; the other blocks are
