@@ -6,7 +6,7 @@ RTL := rtl/perlow_seq.sv
 VVP := build/rtl/perlow_seq.vvp
 BURST_DIR := build/signoff/perlow.sim.top/spec/top/tt
 
-.PHONY: all main check deps rtl logic layout signoff test figures datasheet-plots pending crossings flow records clean
+.PHONY: all main check deps rtl logic layout signoff test figures datasheet-plots pending crossings fresh flow records clean
 
 all: main
 
@@ -59,6 +59,18 @@ signoff: deps rtl layout
 # The block benches once at the corners beyond the locked three, outside CI; results in doc/crossings.md
 crossings: deps rtl layout
 	$(PYTHON) benches/crossings/crossings.py
+
+# FRESH DRAWS
+# A bench's sampled rows on a new mismatch draw, outside CI: make fresh BENCH=trim CORNER=ff_hot SEED=101
+# (20 samples, two simulations at a time; figures in build/fresh/BENCH_CORNER_SEED)
+BENCH ?= trim
+CORNER ?= tt
+SEED ?= 101
+SAMPLES ?= 20
+JOBS ?= 2
+fresh: deps rtl layout
+	$(SIGNOFF) sim signoff/perlow.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) \
+		--out build/fresh/$(BENCH)_$(CORNER)_$(SEED)
 
 # FLOW
 # The sequencer through the kit's stock OpenROAD flow ($FLOW_HOME), by hand into build/flow;

@@ -66,7 +66,8 @@ def deck_head(env, title):
 # TRIM SEARCH
 # Operating points of this macro are not trusted: its reference starts from an edge, and Newton
 # can settle in the zero-current state. Every figure comes from a transient that starts in
-# power-down, raises the enables and lets the regulator settle, as it does in use.
+# power-down, raises the enables and lets the regulator settle, as it does in use, and every
+# figure is read settled: each bench prints how far its points moved over their last 100 us.
 #
 # The search predicts the code and then measures it. fb is regulated to the same voltage
 # whatever the tap, and the string's taps carry no DC current, so the wake-up at code 8 gives
@@ -75,125 +76,155 @@ def deck_head(env, title):
 # unmeasured code whose estimate from it is nearest; if that estimate is not at least MARGIN
 # farther from 1.2 V than the measured code, measure it too (one trial), and repeat. The chosen
 # code is the measured code nearest 1.2 V (a tie keeps the lower code), so it is always a
-# measured one, and no code left unmeasured was estimated within MARGIN of beating it; a search
-# that would need a trial more than TRIALS allows prints search_open = 1 and the bench fails.
-# Every code is measured in a transient of its own that wakes the macro with that code held and
-# runs for SEARCH_TIME, about where a trial ended in the successive-approximation search that
-# came before (650 to 1100 us, a wake-up and 150 us code steps); code 8's transient also gives
-# the taps and the untrimmed output at the end of the wake-up, and every code's transient its vref
-# there. The search ends as soon as no code is wanted. The check wakes the macro again at 0, 70
-# and 27 C with the chosen code held. The 27 C wake-up comes last and is DR-7's repeat: until
-# SEARCH_TIME its code, input, load and steps are those of the chosen code's own search
-# transient, so its vref at the end of the wake-up equals the search's unless a new analysis
-# redrew the sample. It replaced a last wake-up at code 8 that repeated the search's first
-# transient, one transient in six or seven; with 1 us steps every figure and check point of tt
-# sample 1 stayed the same to the last printed digit. No figure follows a code step
-# inside a transient: KLU keeps the pivot order of its last full factorization, which a step of
-# the tree's switches can leave unfit, so that Newton fails at 0.5 us steps (doc/failures.md, tt
-# sample 7). Against that search with 0.5 us steps, the 27 C check continuing its transient,
-# every code was the same and every check point within 0.11 mV (tt and ss_cold samples 1 and 2,
-# ff_hot sample 1); tt sample 7, where that bench stopped in its check, chose code 7 as its
-# search had.
+# measured one; a search that would need a trial more than TRIALS allows prints search_open = 1
+# and the bench fails.
 #
-# STEPS
-# A step is at most MAX_STEP in the holds; at a wake-up, a load step or the input's arrival the
-# truncation error keeps it far shorter. MAX_STEP was 1 us. At 3 us, with the 27 C wake-up as
-# DR-7's repeat, `signoff sim signoff/perlow.toml trim --corner C --samples N` chose every code
-# as before, vout_min, vout_max and vout_untrimmed moved by at most 0.26 mV, every check point by
-# at most 0.44 mV and sample_shift_mv stayed 0 (tt samples 1 to 10, ss_cold and ff_hot samples 1
-# to 3, against the bench before), and the search alone, as the top and events benches run it,
-# kept codes 8, 4 and 11 at tt, ss_cold and ff_hot without mismatch (run by hand on signoff's
-# netlist). The points that move are those still settling at the end of
-# their interval, chiefly 3.0 V and 20 uA, 200 us after the input arrives. Run side by side with
-# the bench before, tt sample 1 took 96 CPU seconds against 131, ss_cold sample 1 91 against 113
-# and ff_hot sample 3 114 against 149; the Newton iterations fell by 19.5 to 22.5% (those three
-# and tt samples 2 and 7). The run's time is now in its five or six wake-ups from power-down
-# (operating point, enable edge, reference start), its ten load steps and its operating points
-# where ngspice falls back to a transient (doc/failures.md, trim bench CPU). At 2 us the check
-# points moved by at most 0.28 mV (tt samples 1 and 7, ss_cold sample 1, ff_hot sample 3) and tt
-# sample 1 took 104 s beside the 96; at 5 us one moved by 0.89 mV (ss_cold sample 1, 70 C); a
-# step as long as WINDOW can leave a window without a time point.
-WAKE = 500e-6          # enables at 10 us
-SEARCH_TIME = 800e-6   # each searched code's figure is the mean over its last 20 us
-VIN_TIME = 200e-6      # after vin arrives at its level
-LOAD_TIME = 300e-6
+# Every code is measured in a transient of its own that wakes the macro with that code held. No
+# figure follows a code step inside a transient: KLU keeps the pivot order of its last full
+# factorization, which a step of the tree's switches can leave unfit (doc/failures.md, tt sample
+# 7). The trim bench serves every sampled row from one draw: code 8's wake-up gives the taps, the
+# untrimmed output and the first vref; each further trial wakes at 27 C and runs on through the
+# check points, so the chosen code's check at 27 C is its own search transient (code 8, when it
+# is chosen outright, gets that transient as a repeat); then the chosen code wakes at 0 and 70 C.
+# vref at the end of both 27 C wake-ups is a figure of the mismatch draw alone, so the two must
+# agree (DR-7). At the corner's own temperature the input then sags slowly through pgood's trips
+# and the rail is lost for pgood's delay.
+#
+# Where Newton fails in power-down, ngspice's fallback operating point leaves vin at 0.2 to 1.5 V
+# whatever the .ic says; vin then charges the storage capacitor for ENABLE_AT before the enables
+# rise, since a wake-up on that rising rail put a 22 mV step into the output 0.9 ms later (ss_cold
+# sample 2, doc/failures.md). The input ramps between check levels and the load takes 20 us edges:
+# against 1 us steps the output settles sooner after a fall and a run takes 15% fewer time points.
+# A step is at most MAX_STEP in the holds; at a wake-up or a change of level the truncation error
+# keeps it far shorter (doc/failures.md, trim bench CPU).
+ENABLE_AT = 500e-6     # the enables rise once vin has reached its level (note above)
+WAKE = 700e-6          # from the enables to the first reading
+SEARCH_TIME = ENABLE_AT + WAKE  # a code's figure, the taps and vref: the last window of the wake-up
+LOAD_TIME = 400e-6     # after a load step
+VIN_SLOPE = 2e3        # V/s: the input ramps between check levels (note above)
+LOAD_EDGE = 20e-6
+VIN_FALL_TIME = 400e-6  # after vin arrives at a lower level
+VIN_RISE_TIME = 1000e-6  # after it arrives at a higher one, where vout dips and overshoots first
 WINDOW = 20e-6         # each figure is the mean over the last 20 us of its interval
+SETTLE_LAG = 100e-6    # and its movement, against the window that ended 100 us earlier
 EDGE = 1e-6
-MAX_STEP = 3e-6        # see STEPS above
+MAX_STEP = 3e-6
 TRIALS = 3             # code 8, then up to two codes more
 MARGIN = 2e-3          # estimates from a measured code one step away were within 0.2 mV
 STORAGE_TAU = 100e-6   # bench supply, 1 kohm into 100 nF
 CHECK_POINTS = [(2.3, 20e-6), (2.3, 1e-6), (1.6, 1e-6), (1.6, 20e-6), (3.0, 20e-6), (3.0, 1e-6)]
-CHECK_TEMPS = (0, 70, 27)   # 27 C last: its wake-up is DR-7's repeat
+CHECK_TEMPS = (27, 0, 70)
 TAPS = 16
 
+# PGOOD SAG
+# After the last check point (3.0 V, 1 uA) the source falls to SAG_TOP and sags at SAG_RATE
+# through dropout, so that vout follows it past pgood's falling trip and back up past its rising
+# one; each trip is read where pgood switches, so it carries the comparator's lag at that slope.
+# From SAG_TOP the rail is then lost in 1 us: vout crosses the trip once, at about 12 mV/us, and
+# pgood's delay runs from that crossing.
+SAG_TOP = 1.28         # over every rising trip seen on fresh draws (99.7% of 1.24 V) and its dropout
+SAG_BOTTOM = 1.08      # under every falling trip seen on fresh draws (94.1% of 1.18 V) and its dropout
+SAG_RATE = 100.0       # V/s, 0.1 mV/us
+SAG_SETTLE = 50e-6
+RETURN_HOLD = 100e-6
+LOSS_TIME = 150e-6
+PGOOD_FIGURES = ["pgood_on", "vout_reg", "vout_fall", "vout_rise", "delay"]
 
-def _steps(levels, times):
-    """PWL points of held levels with 1 us edges, each level held until its time."""
+
+def _steps(levels, times, edge=EDGE):
+    """PWL points of held levels, each held until its time and left over edge."""
     points = [(0.0, levels[0])]
     for level, time in zip(levels[1:], times[:-1]):
-        points += [(time, points[-1][1]), (time + EDGE, level)]
+        points += [(time, points[-1][1]), (time + edge, level)]
     return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
 
 
-def _boost_time(step):
-    """Time the source is driven past a new level: one storage time constant for each 0.7 V."""
-    return STORAGE_TAU * max(1.0, abs(step) / 0.7)
+def _ramp_time(step):
+    return abs(step) / VIN_SLOPE
+
+
+def _ramp(previous, level, time):
+    """PWL points that move vin from previous to level at VIN_SLOPE, starting at time: the source
+    leads the ramp by the storage time constant's lag, so that vin itself is the ramp."""
+    lag = math.copysign(STORAGE_TAU * VIN_SLOPE, level - previous)
+    end = time + _ramp_time(level - previous)
+    return [(time, previous), (time + EDGE, previous + lag), (end, level + lag), (end + EDGE, level)]
 
 
 def _supply_steps(levels, times):
-    """PWL points of the source, each new level overdriven so that vin arrives at it within its boost time.
-
-    A plain step leaves vin settling on the storage capacitor's 100 us time constant for 700 us. The
-    overdrive puts the step's charge on the capacitor in one to two time constants (to within about
-    4 mV, from the 1 us edges), at an input slope of 11 to 16 mV/us."""
+    """PWL points of the source, vin ramped to each new level from the time the level before ends."""
     points, previous = [(0.0, levels[0])], levels[0]
     for level, time in zip(levels[1:], times[:-1]):
         if level == previous:
             continue
-        boost = _boost_time(level - previous)
-        decay = math.exp(-boost / STORAGE_TAU)
-        over = level + (level - previous) * decay / (1 - decay)
-        points += [(time, previous), (time + EDGE, over), (time + EDGE + boost, over), (time + 2 * EDGE + boost, level)]
+        points += _ramp(previous, level, time)
         previous = level
     return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
 
 
+def hold_time(vin, previous):
+    """How long a check point is held after the step that reached it."""
+    if vin == previous:
+        return LOAD_TIME
+    return _ramp_time(vin - previous) + EDGE + (VIN_RISE_TIME if vin > previous else VIN_FALL_TIME)
+
+
 def check_times(start, first):
     """End of each check point from start, the first held for first and each later one until settled."""
-    times, now = [], start
-    previous = None
+    times, now, previous = [], start, None
     for vin, _ in CHECK_POINTS:
-        if previous is None:
-            now += first
-        elif vin != previous:
-            now += _boost_time(vin - previous) + VIN_TIME
-        else:
-            now += LOAD_TIME
+        now += first if previous is None else hold_time(vin, previous)
         times.append(now)
         previous = vin
     return times
 
 
-def supply_and_load(times, first_levels=()):
-    """PWL points of the source and the load setting through the check points."""
-    vins = [level[0] for level in first_levels] + [vin for vin, _ in CHECK_POINTS]
-    loads = [level[1] for level in first_levels] + [load for _, load in CHECK_POINTS]
-    return _supply_steps(vins, times), _steps(loads, times)
+def sag_times(start):
+    """Times of the pgood sag that follows the last check point at start: the sag's top, its
+    bottom, its return, the rail's loss and the end."""
+    top = start + _ramp_time(SAG_TOP - CHECK_POINTS[-1][0]) + EDGE + SAG_SETTLE
+    bottom = top + (SAG_TOP - SAG_BOTTOM) / SAG_RATE
+    back = bottom + (SAG_TOP - SAG_BOTTOM) / SAG_RATE
+    loss = back + RETURN_HOLD
+    return top, bottom, back, loss, loss + LOSS_TIME
 
 
-def trim_bench(env, check):
+def timeline(temperature, corner_temperature):
+    """Source and load PWLs, check point ends, sag times (or None) and stop time of one check
+    transient with the chosen code held: at 27 C the search's wake-up at 2.3 V and 10 uA comes
+    first, elsewhere the macro wakes at the first point."""
+    if temperature == TRIM_TEMP:
+        ends = check_times(SEARCH_TIME, LOAD_TIME)
+        start = [(TRIM_VIN, TRIM_LOAD_A)]
+        times = [SEARCH_TIME] + ends
+    else:
+        ends = check_times(0, ENABLE_AT + WAKE)
+        start = []
+        times = ends
+    vins = [level[0] for level in start] + [vin for vin, _ in CHECK_POINTS]
+    loads = [level[1] for level in start] + [load for _, load in CHECK_POINTS]
+    supply, load = _supply_steps(vins, times), _steps(loads, times, LOAD_EDGE)
+    sag = None
+    if temperature == corner_temperature:
+        sag = sag_times(ends[-1])
+        top, bottom, back, loss, _ = sag
+        points = _ramp(CHECK_POINTS[-1][0], SAG_TOP, ends[-1]) + [
+            (top, SAG_TOP), (bottom, SAG_BOTTOM), (back, SAG_TOP), (loss, SAG_TOP), (loss + EDGE, 0.0)]
+        supply += " " + " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+    return supply, load, ends, sag, (sag[-1] if sag else ends[-1])
+
+
+def trim_bench(env):
     """The macro with its trim pins, supply and load; the search sets the pins before each run."""
     supply, load = f"0 {TRIM_VIN} 1 {TRIM_VIN}", f"0 {TRIM_LOAD_A} 1 {TRIM_LOAD_A}"
-    lines = [deck_head(env, "Perlow trim search" + (" and trimmed output" if check else ""))]
+    lines = [deck_head(env, "Perlow trim search, trimmed output and pgood's trips")]
     lines.append(".csparam vlogic_level={vlogic}")
-    # the fallback operating point leaves vin anywhere from 0.2 to 1.2 V: start it at its level
     lines.append(f".ic v(vin)={TRIM_VIN}")
-    lines.append("""
+    lines.append(f"""
 * SUPPLY AND LOGIC
 xsupply src vin 0 bench_supply
-vlogic vlogic 0 {vlogic}
-venable enable 0 PWL(0 0 10u 0 10.02u {vlogic})
+vlogic vlogic 0 {{vlogic}}
+venable enable 0 PWL(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 20e-9:.6g} {{vlogic}})
 xdref enable ref_en vlogic 0 bench_drive
 xdpass enable pass_en vlogic 0 bench_drive
 xpgload pgood pgood_buffered vlogic 0 bench_drive""")
@@ -221,9 +252,18 @@ def _hold_code(code):
 
 
 def saved():
-    """The vectors that the search and the check read: the rest of the circuit is not kept."""
+    """The vectors that the search, the check and the sag read: the rest of the circuit is not kept."""
     taps = " ".join(f"v(xdut.xdiv.tap{tap})" for tap in range(TAPS))
-    return f"save v(vout) v(xdut.vref) {taps}"
+    return f"save v(vout) v(xdut.vref) v(pgood) {taps}"
+
+
+def _settled(name, end):
+    """Control lines that read vout's mean over the window ending at end into name, and how far
+    it moved against the window SETTLE_LAG earlier into name_moved (mV)."""
+    early = end - SETTLE_LAG
+    return [f"meas tran {name} avg v(vout) from={end - WINDOW:.6g} to={end:.6g}",
+            f"meas tran {name}_early avg v(vout) from={early - WINDOW:.6g} to={early:.6g}",
+            f"let {name}_moved = abs({name} - {name}_early)*1e3"]
 
 
 def _nearest_codes():
@@ -247,86 +287,144 @@ def _nearest_codes():
             "    let wanted = 1", "  end", "end"]
 
 
-def _measure_code(first):
-    """Control lines of one searched code's transient: trial held on the pins from power-down,
-    its output at the end of SEARCH_TIME; code 8's, first, also gives the taps, vref and the
-    untrimmed output at the end of the wake-up."""
-    lines = ["delete all"] + _hold_code("kept[3]")
-    window = f"from={WAKE - WINDOW:.6g} to={WAKE:.6g}"
-    lines += [f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {SEARCH_TIME:.6g} 0 {MAX_STEP:.3g}",
+def _pgood_lines(sag, ends, target):
+    """Control lines that read pgood's trips and delay on the sag into target[0..4]: pgood before
+    the sag, the regulated output there (the last check point), vout at pgood's fall and rise on
+    the slow sag, and the delay from vout's last crossing of the falling trip to pgood's fall when
+    the rail is lost."""
+    top, bottom, back, loss, end = sag
+    last = ends[-1]
+    return ["let half = vlogic_level/2",
+            f"meas tran pg_on avg v(pgood) from={last - WINDOW:.6g} to={last:.6g}",
+            f"meas tran pg_reg avg v(vout) from={last - WINDOW:.6g} to={last:.6g}",
+            f"meas tran t_fall when v(pgood)=$&half fall=last from={top:.6g} to={back:.6g}",
+            f"meas tran t_rise when v(pgood)=$&half rise=last from={bottom:.6g} to={loss:.6g}",
+            "meas tran pg_fall find v(vout) at=$&t_fall",
+            "meas tran pg_rise find v(vout) at=$&t_rise",
+            f"meas tran t_low when v(pgood)=$&half fall=1 from={loss:.6g} to={end:.6g}",
+            f"meas tran t_cross when v(vout)=$&pg_fall fall=last from={loss:.6g} to=$&t_low",
+            "let pg_delay = (t_low - t_cross)*1e6",
+            *[f"let {target}[{index}] = {value}" for index, value in
+              enumerate(["pg_on", "pg_reg", "pg_fall", "pg_rise", "pg_delay"])]]
+
+
+def _measure_code(first, corner_temperature=None):
+    """Control lines of one searched code's transient: the trial held on the pins from power-down,
+    its output, vref and their movement at the end of the wake-up. Code 8's, first, also gives the
+    taps and the untrimmed output. With corner_temperature, the transient runs on through the 27 C
+    check points (and the sag, at a 27 C corner) into arrays indexed by the code."""
+    stop, sag = SEARCH_TIME, None
+    lines = ["delete all"]
+    if corner_temperature is not None:
+        supply, load, ends, sag, stop = timeline(TRIM_TEMP, corner_temperature)
+        lines += [f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
+    lines += _hold_code("kept[3]")
+    window = f"from={SEARCH_TIME - WINDOW:.6g} to={SEARCH_TIME:.6g}"
+    lines += [f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {stop:.6g} 0 {MAX_STEP:.3g}",
               "let trial = kept[3]",
               f"meas tran vref_search avg v(xdut.vref) {window}", "let vrefs[$&trial] = vref_search"]
+    lines += _settled("vcode", SEARCH_TIME)
+    lines += ["let outputs[$&trial] = vcode", "let search_moves[$&trial] = vcode_moved"]
     if first:
-        lines += [f"meas tran vuntrimmed avg v(vout) {window}", "let kept[4] = vuntrimmed"]
         for tap in range(TAPS):
             lines += [f"meas tran vtap avg v(xdut.xdiv.tap{tap}) {window}", f"let taps[{tap}] = vtap"]
-    lines += [f"meas tran vcode avg v(vout) from={SEARCH_TIME - WINDOW:.6g} to={SEARCH_TIME:.6g}",
-              "let outputs[$&trial] = vcode"]
+    if corner_temperature is not None:
+        lines.append("let checked[$&trial] = 1")
+        for index, end in enumerate(ends):
+            lines += _settled("vpoint", end)
+            lines += [f"let slot = trial*{len(CHECK_POINTS)} + {index}",
+                      "let code_points[$&slot] = vpoint", "let code_moves[$&slot] = vpoint_moved"]
+        if sag:
+            lines += _pgood_lines(sag, ends, "pgood_now")
+            for index in range(len(PGOOD_FIGURES)):
+                lines += [f"let slot = trial*{len(PGOOD_FIGURES)} + {index}", f"let code_pgood[$&slot] = pgood_now[{index}]"]
     return lines + _nearest_codes()
 
 
-def search_control():
-    """Control lines of the search at 27 C, 2.3 V and 10 uA, ending with the code nearest 1.2 V.
+def _init_vectors():
+    """Vectors made before the first analysis, so that they outlive each 'delete all'.
 
-    Results that later plots read live in vectors made before the first analysis: outputs holds
-    each measured code's vout (-1 where not measured), taps each tap's voltage at code 8,
-    estimates the outputs estimated from the nearest measured code, vrefs each measured code's
-    vref at the end of its wake-up; kept[0] is vref at 27 C and 2.3 V in the chosen code's search
-    transient, the figure that must not move while the sample is kept (kept[2] is the same figure
-    after the check, in the check's 27 C wake-up), kept[1] the chosen code, kept[3] the code being
-    measured and kept[4] the untrimmed output, code 8's at the end of the wake-up."""
-    lines = [f"let outputs = vector({TAPS})*0 - 1", f"let taps = vector({TAPS})", f"let estimates = vector({TAPS})*0 - 1",
-             f"let vrefs = vector({TAPS})", "let kept = vector(5)", "let kept[3] = 8",
-             f"let points = vector({len(CHECK_POINTS) * len(CHECK_TEMPS)})"]
-    lines += _measure_code(first=True)
+    outputs holds each measured code's vout (-1 where not measured), taps each tap's voltage at
+    code 8, estimates the outputs estimated from the nearest measured code, vrefs each measured
+    code's vref at the end of its wake-up; kept[0] is code 8's vref there and kept[2] the chosen
+    code's in its 27 C check, kept[1] the chosen code, kept[3] the code being measured and kept[4]
+    the untrimmed output."""
+    points = len(CHECK_POINTS)
+    return [f"let outputs = vector({TAPS})*0 - 1", f"let taps = vector({TAPS})", f"let estimates = vector({TAPS})*0 - 1",
+            f"let vrefs = vector({TAPS})", f"let search_moves = vector({TAPS})", f"let checked = vector({TAPS})*0",
+            f"let code_points = vector({TAPS * points})", f"let code_moves = vector({TAPS * points})",
+            f"let code_pgood = vector({TAPS * len(PGOOD_FIGURES)})", f"let pgood_now = vector({len(PGOOD_FIGURES)})",
+            f"let pgood_figures = vector({len(PGOOD_FIGURES)})",
+            f"let points = vector({points * len(CHECK_TEMPS)})", f"let moves = vector({points * len(CHECK_TEMPS)})",
+            "let kept = vector(5)", "let kept[3] = 8"]
+
+
+def search_control(corner_temperature=None):
+    """Control lines of the search at 27 C, 2.3 V and 10 uA, ending with the code nearest 1.2 V in
+    kept[1]. With corner_temperature, every trial after code 8 runs on through the 27 C check."""
+    lines = _init_vectors() + _measure_code(first=True)
+    lines += ["let kept[0] = vrefs[8]", "let kept[4] = outputs[8]"]
     # each further code only if one is wanted, nested in the one before: the search ends there
     for _ in range(TRIALS - 1):
-        lines += ["if wanted gt 0", "let kept[3] = next"] + _measure_code(first=False)
+        lines += ["if wanted gt 0", "let kept[3] = next"] + _measure_code(False, corner_temperature)
     lines += ["end"] * (TRIALS - 1)
-    lines += ["let chosen = best", "let search_open = wanted", "let kept[1] = chosen", "let kept[0] = vrefs[$&chosen]",
+    lines += ["let chosen = best", "let search_open = wanted", "let kept[1] = chosen",
               "let vout_untrimmed_v = kept[4]",
               "print outputs", "print estimates", "print vout_untrimmed_v chosen search_open"]
     return "\n".join(lines) + "\n"
 
 
-def check_control():
-    """Control lines of the check: the chosen code over 0, 70 and 27 C, input and load, each
-    temperature a new transient from power-down with the chosen code held. At 0 and 70 C the
-    macro wakes at the first point; at 27 C it wakes at 2.3 V and 10 uA and the points follow
-    at the times they had when the check continued the search's transient.
-
-    The 27 C transient comes last and is DR-7's repeat: until SEARCH_TIME its code, input, load
-    and steps are those of the chosen code's own search transient, so vref at the end of its
-    wake-up (kept[2]) must equal the search's (kept[0]) unless a new analysis redrew the sample."""
-    lines = []
+def check_control(corner_temperature):
+    """Control lines of the check: the chosen code's 27 C points from its own search transient
+    (code 8 gets one as a repeat), then the chosen code woken at 0 and 70 C, the pgood sag at the
+    corner's temperature, and the figures."""
+    points = len(CHECK_POINTS)
+    lines = ["if checked[chosen] lt 1", "let kept[3] = chosen"] + _measure_code(False, corner_temperature) + ["end"]
+    lines += ["let kept[2] = vrefs[chosen]"]
+    for index in range(points):
+        lines += [f"let slot = chosen*{points} + {index}", f"let points[{index}] = code_points[slot]",
+                  f"let moves[{index}] = code_moves[slot]"]
+    if corner_temperature == TRIM_TEMP:
+        for index in range(len(PGOOD_FIGURES)):
+            lines += [f"let slot = chosen*{len(PGOOD_FIGURES)} + {index}", f"let pgood_figures[{index}] = code_pgood[slot]"]
     for block, temperature in enumerate(CHECK_TEMPS):
         if temperature == TRIM_TEMP:
-            # the search's timeline: 2.3 V and 10 uA for SEARCH_TIME, then the points
-            ends = check_times(SEARCH_TIME, LOAD_TIME)
-            supply, load = supply_and_load([SEARCH_TIME] + ends, [(TRIM_VIN, TRIM_LOAD_A)])
-        else:
-            ends = check_times(0, WAKE)
-            supply, load = supply_and_load(ends)
+            continue
+        supply, load, ends, sag, stop = timeline(temperature, corner_temperature)
         lines += ["delete all", f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
         lines += _hold_code("kept[1]")
-        lines += [f"option temp = {temperature}", saved(), f"tran 1u {ends[-1]:.6g} 0 {MAX_STEP:.3g}"]
-        if temperature == TRIM_TEMP:
-            lines += [f"meas tran vref_check avg v(xdut.vref) from={WAKE - WINDOW:.6g} to={WAKE:.6g}",
-                      "let kept[2] = vref_check"]
+        lines += [f"option temp = {temperature}", saved(), f"tran 1u {stop:.6g} 0 {MAX_STEP:.3g}"]
         for index, end in enumerate(ends):
-            vin, load = CHECK_POINTS[index]
-            lines += [f"meas tran vpoint avg v(vout) from={end - WINDOW:.6g} to={end:.6g}",
-                      f"let points[{len(CHECK_POINTS) * block + index}] = vpoint",
-                      f"echo point {temperature} C {vin} V {load * 1e6:g} uA $&vpoint"]
+            lines += _settled("vpoint", end)
+            lines += [f"let points[{points * block + index}] = vpoint", f"let moves[{points * block + index}] = vpoint_moved"]
+        if sag:
+            lines += _pgood_lines(sag, ends, "pgood_figures")
+    for block, temperature in enumerate(CHECK_TEMPS):
+        for index, (vin, load) in enumerate(CHECK_POINTS):
+            lines += [f"let vpoint = points[{points * block + index}]", f"let vmoved = moves[{points * block + index}]",
+                      f"echo point {temperature} C {vin} V {load * 1e6:g} uA $&vpoint moved $&vmoved mV"]
     lines += ["let vout_min_v = vecmin(points)", "let vout_max_v = vecmax(points)",
+              "let check_moved_mv = vecmax(moves)",
+              "let search_moved_mv = 0", "let code = 0", f"while code lt {TAPS}",
+              "  if outputs[code] ge 0", "    if search_moves[code] gt search_moved_mv",
+              "      let search_moved_mv = search_moves[code]", "    end", "  end", "  let code = code + 1", "end",
               "let sample_shift_mv = abs(kept[2] - kept[0])*1e3",
-              "print vout_min_v vout_max_v sample_shift_mv"]
+              "let pgood_on_v = pgood_figures[0]",
+              "let fall_pct = 100*pgood_figures[2]/pgood_figures[1]",
+              "let rise_pct = 100*pgood_figures[3]/pgood_figures[1]",
+              "let hysteresis_pct = rise_pct - fall_pct",
+              "let pgood_fall_v = fall_pct/100*vout_min_v",
+              "let pgood_rise_v = rise_pct/100*vout_min_v",
+              "let pgood_rise_margin_pct = 100 - rise_pct",
+              "let pgood_delay_us = pgood_figures[4]",
+              "print vout_min_v vout_max_v sample_shift_mv check_moved_mv search_moved_mv",
+              "print pgood_on_v fall_pct rise_pct hysteresis_pct pgood_fall_v pgood_rise_v pgood_rise_margin_pct pgood_delay_us"]
     return "\n".join(lines) + "\n"
 
 
 def chosen_code(env):
-    """The trim search alone, run as the trim bench runs it: the code nearest 1.2 V at 27 C and 2.3 V."""
-    deck = trim_bench(env, check=False) + ".control\n" + search_control() + ".endc\n.end\n"
+    """The trim search alone, as the trim bench begins: the code nearest 1.2 V at 27 C and 2.3 V."""
+    deck = trim_bench(env) + ".control\n" + search_control() + ".endc\n.end\n"
     text = run_ngspice(deck, "trim", env["folder"])
     return searched_code(text)
 

@@ -105,20 +105,24 @@ def storage_voltage(times, levels, until, start):
     return vin
 
 
-@pytest.mark.parametrize("start, level", [(2.3, 1.6), (1.6, 3.0), (3.0, 1.6), (1.6, 2.3)])
-def test_overdrive_brings_vin_to_its_level(start, level):
+@pytest.mark.parametrize("start, level", [(2.3, 1.6), (1.6, 3.0), (3.0, 1.6), (1.6, 2.3), (3.0, 1.28)])
+def test_ramp_brings_vin_to_its_level_at_its_slope(start, level):
     times, levels = source_points(command._supply_steps([start, level], [100e-6, 1]))
-    arrival = 100e-6 + 2 * command.EDGE + command._boost_time(level - start)
-    # the 1 us edges leave about 4 mV, against a quarter of the step for a plain one
+    ramp = abs(level - start) / command.VIN_SLOPE
+    arrival = 100e-6 + ramp + command.EDGE
+    # the source leads by the storage capacitor's lag, so vin is the ramp itself, to within the
+    # 1 us edges; a plain step would still be a quarter of the way short
     assert storage_voltage(times, levels, arrival, start) == pytest.approx(level, abs=5e-3)
+    middle = storage_voltage(times, levels, 100e-6 + ramp / 2, start)
+    assert middle == pytest.approx((start + level) / 2, abs=5e-3)
     plain_times, plain_levels = source_points(command._steps([start, level], [100e-6, 1]))
-    assert abs(storage_voltage(plain_times, plain_levels, arrival, start) - level) > 0.1
+    assert abs(storage_voltage(plain_times, plain_levels, 100e-6 + 100e-6, start) - level) > 0.1
 
 
-def test_overdrive_never_takes_vin_past_its_level():
-    times, levels = source_points(command._supply_steps([2.3, 1.6, 3.0], [100e-6, 600e-6, 1]))
-    assert levels.max() < 3.0 + 0.25
-    for end, level in [(300e-6, 1.6), (1e-3, 3.0)]:
+def test_ramps_never_take_vin_past_its_level():
+    times, levels = source_points(command._supply_steps([2.3, 1.6, 3.0], [100e-6, 900e-6, 1]))
+    assert levels.max() <= 3.0 + command.STORAGE_TAU * command.VIN_SLOPE + 1e-9
+    for end, level in [(900e-6, 1.6), (2e-3, 3.0)]:
         assert storage_voltage(times, levels, end, 2.3) == pytest.approx(level, abs=5e-3)
 
 
@@ -128,5 +132,32 @@ def test_check_points_are_held_until_settled():
     assert len(ends) == len(command.CHECK_POINTS)
     assert lengths[0] == pytest.approx(command.WAKE)
     for (vin, _), (previous, _), length in zip(command.CHECK_POINTS[1:], command.CHECK_POINTS, lengths[1:]):
-        wanted = command._boost_time(vin - previous) + command.VIN_TIME if vin != previous else command.LOAD_TIME
+        if vin == previous:
+            wanted = command.LOAD_TIME
+        else:
+            ramp = abs(vin - previous) / command.VIN_SLOPE + command.EDGE
+            wanted = ramp + (command.VIN_RISE_TIME if vin > previous else command.VIN_FALL_TIME)
         assert length == pytest.approx(wanted)
+
+
+# PGOOD SAG
+
+def test_sag_passes_every_trip_slowly_then_loses_the_rail():
+    start = command.check_times(command.SEARCH_TIME, command.LOAD_TIME)[-1]
+    supply, _, ends, sag, stop = command.timeline(command.TRIM_TEMP, command.TRIM_TEMP)
+    top, bottom, back, loss, end = sag
+    assert ends[-1] == pytest.approx(start) and stop == pytest.approx(end)
+    times, levels = source_points(supply)
+    # vin reaches the sag's top from the last check point, sags and returns at the stated rate
+    assert storage_voltage(times, levels, top, 2.3) == pytest.approx(command.SAG_TOP, abs=5e-3)
+    assert (command.SAG_TOP - command.SAG_BOTTOM) / (bottom - top) == pytest.approx(command.SAG_RATE)
+    assert np.interp(bottom, times, levels) == pytest.approx(command.SAG_BOTTOM)
+    assert np.interp(back, times, levels) == pytest.approx(command.SAG_TOP)
+    assert levels[-1] == 0 and times[-1] <= loss + 2 * command.EDGE
+
+
+def test_sag_only_at_the_corners_temperature():
+    for temperature in command.CHECK_TEMPS:
+        for corner in command.CHECK_TEMPS:
+            sag = command.timeline(temperature, corner)[3]
+            assert (sag is not None) == (temperature == corner)
