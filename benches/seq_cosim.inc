@@ -1,9 +1,12 @@
 .subckt perlow_seq_cosim clk rst_n en pgood ref_en pass_en ready vlogic vss
 
 * INPUT GATES
-* One kit buffer per input: a real gate load on the pin, and a fast edge
-* into the threshold whatever the pin's own slope.
-xin_clk   clk_buffered   clk   vlogic vss sg13g2_buf_1
+* A kit buffer on every input but the clock: a real gate load on the pin,
+* and a fast edge into the threshold whatever the pin's own slope.
+* The clock goes straight to the bridge, with 5 fF for its gate: it reaches
+* only the Verilog, and a buffer switching at every edge held SPICE to steps
+* under 10 ns, three quarters of a burst's time points.
+cclk      clk            vss   5f
 xin_rst_n rst_n_buffered rst_n vlogic vss sg13g2_buf_1
 xin_en    en_buffered    en    vlogic vss sg13g2_buf_1
 xin_pgood pgood_buffered pgood vlogic vss sg13g2_buf_1
@@ -11,7 +14,7 @@ xin_pgood pgood_buffered pgood vlogic vss sg13g2_buf_1
 * TO DIGITAL
 * in_low equal to in_high: an unknown band would clock the Verilog twice
 * on one edge (0 to x and x to 1 are both rising edges).
-ato_digital [clk_buffered rst_n_buffered en_buffered pgood_buffered start]
+ato_digital [clk rst_n_buffered en_buffered pgood_buffered start]
 + [clk_digital rst_n_bridged en_digital pgood_digital start_digital] to_digital
 .model to_digital adc_bridge in_low={vlogic/2} in_high={vlogic/2}
 

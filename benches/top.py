@@ -68,7 +68,7 @@ vsource src 0 {rail}
 xsupply src vin 0 bench_supply
 vlogic vlogic 0 {level}
 vclock clock_source 0 PULSE(0 {level} {period / 2} 100n 100n {period / 2 - 100e-9} {period})
-xdclock clock_source clk vlogic 0 bench_drive
+rclock clock_source clk 1k
 vreset reset_source 0 PWL(0 0 5u 0 5.1u {level})
 xdreset reset_source rst_n vlogic 0 bench_drive
 venable enable_source 0 {enable}
