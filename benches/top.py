@@ -4,12 +4,13 @@ from pathlib import Path
 
 import numpy as np
 
-from perlow_command import ROOT, chosen_code, deck_head, environment, held_code, main, report, run_ngspice
+from perlow_command import ROOT, STORAGE_TAU, chosen_code, deck_head, environment, held_code, main, report, run_ngspice
 from measure import MeasureError, average, crossing, crossings, peak, read_wrdata, settle_time
 
 # BURST TIMING
 # rail up, enable, wake, 10 uA, a step to 20 uA and back, a 60 us source dropout, the rail lost
-# and back with enable high, enable low, a second wake-up, enable low, rail down
+# and back with enable high, enable low, a second wake-up, a slow sag through pgood's falling
+# trip, enable low, rail down
 RAIL_UP = 20e-6
 ENABLE = 300e-6
 STEP_UP = 1.2e-3
@@ -20,16 +21,31 @@ RAIL_LOST = 2.1e-3
 RAIL_BACK = 2.4e-3
 ENABLE_LOW = 3.2e-3
 ENABLE_AGAIN = 3.4e-3
-ENABLE_END = 4.3e-3
-RAIL_DOWN = 4.4e-3
-STOP = 4.7e-3
+SAG = 3.9e-3           # after the second rise of ready (3.83 ms at ss_cold)
+ENABLE_END = 5.3e-3
+RAIL_DOWN = 5.4e-3
+STOP = 5.7e-3
+
+# PGOOD SAG
+# pgood's falling trip is read as vout where pgood falls on a slow sag at 10 uA, as in the pgood
+# bench. vin falls to SAG_FROM in 300 us, then at SAG_RATE to SAG_TO at ENABLE_END, less the
+# load's 10 mV across the supply's 1 kohm; it met the trip at 1.20 to 1.22 V at tt, ss_cold and
+# ff_hot. The bench fails if pgood falls outside the slow part or vout starts it less than
+# SAG_CLEAR above the trip.
+SAG_SLOW = 4.2e-3
+SAG_FROM = 1.28
+SAG_TO = 1.17
+SAG_RATE = (SAG_FROM - SAG_TO) / (ENABLE_END - SAG_SLOW)   # 0.1 mV/us
+SAG_CLEAR = 10e-3
 
 # READY VALIDITY
-# ready may stand over an output under the window only for the time pgood takes to fall: the
-# comparator and down-shifter, 10.8 to 15.2 us from vout crossing the falling trip to pgood at
-# the sequencer's buffer when the rail is lost (pgood bench, 10 samples at tt, ss_cold and
-# ff_hot), rounded up; the asynchronous clear and the kit buffers add tens of nanoseconds.
-READY_DELAY = 16e-6
+# ready may stand over an output under the window only for the time pgood takes to fall, read in
+# this run at the rail loss from vout's last fall through the sag's trip to pgood's fall at the
+# sequencer's pin. The last fall, because at ff_hot vout first dips through the trip while the
+# rail still falls from 3.0 V and recovers before pgood can fall. Where vout then drifts just
+# under the trip (tt, ff_hot) the delay comes out near 40 us, against 9 us at ss_cold, where it
+# falls straight through. The path from the pin to ready (the asynchronous clear and the kit
+# buffers, tens of nanoseconds) is not allowed for.
 # Before the co-simulation's start edge (2 ns) the bridge shows the sequencer's unknown outputs
 # as vlogic/2, which a kit buffer may read as high: ready is judged from here on
 READY_FROM = 1e-6
@@ -51,14 +67,26 @@ def cosim_block():
     return text.replace("$ROOT/build/rtl/perlow_seq.vvp", str(vvp))
 
 
+def sag_points(vdd):
+    """PWL points of the source from SAG to RAIL_DOWN.
+
+    Each ramp is offset by the storage capacitor's time constant times its slope, so that vin
+    turns onto the slow sag at SAG_SLOW instead of creeping onto it along an exponential."""
+    fast = STORAGE_TAU * (vdd - SAG_FROM) / (SAG_SLOW - SAG)
+    slow = STORAGE_TAU * SAG_RATE
+    points = [(SAG, vdd), (SAG + 1e-6, vdd - fast), (SAG_SLOW, SAG_FROM - fast), (SAG_SLOW + 1e-6, SAG_FROM - slow),
+              (ENABLE_END, SAG_TO - slow), (RAIL_DOWN, SAG_TO - slow)]
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+
+
 def burst_deck(env, code):
     level = "{vlogic}"
     period = 1 / 32768
     rail = (f"PWL(0 0 {RAIL_UP} 0 {RAIL_UP + 10e-6} {{vdd}} {DROPOUT} {{vdd}} {DROPOUT + 1e-6} 0 "
             f"{DROPOUT_END} 0 {DROPOUT_END + 1e-6} {{vdd}} {RAIL_LOST} {{vdd}} {RAIL_LOST + 1e-6} 0 "
-            f"{RAIL_BACK} 0 {RAIL_BACK + 10e-6} {{vdd}} {RAIL_DOWN} {{vdd}} {RAIL_DOWN + 1e-6} 0)")
+            f"{RAIL_BACK} 0 {RAIL_BACK + 10e-6} {{vdd}} {sag_points(env['vdd'])} {RAIL_DOWN + 1e-6:.6g} 0)")
     enable = (f"PWL(0 0 {ENABLE} 0 {ENABLE + 20e-9} {level} {ENABLE_LOW} {level} {ENABLE_LOW + 20e-9} 0 "
-              f"{ENABLE_AGAIN} 0 {ENABLE_AGAIN + 20e-9} {level} {ENABLE_END} {level} {ENABLE_END + 20e-9} 0)")
+              f"{ENABLE_AGAIN} 0 {ENABLE_AGAIN + 20e-9} {level} {ENABLE_END:.6g} {level} {ENABLE_END + 20e-9:.6g} 0)")
     load = (f"PWL(0 10u {STEP_UP} 10u {STEP_UP + 10e-6} 20u {STEP_DOWN} 20u {STEP_DOWN + 10e-6} 10u)")
     return deck_head(env, "Perlow whole circuit with its sequencer through one burst") + f"""
 {cosim_block()}
@@ -85,7 +113,7 @@ xreadyload ready ready_buffered vlogic 0 bench_drive
 
 .control
 save v(vin) v(vout) v(en) v(ref_en) v(pass_en) v(ready) v(pgood) i(vload)
-tran 0.5u {STOP} uic
+tran 0.5u {STOP:.6g} uic
 let iout = i(vload)
 wrdata burst.txt v(vin) v(vout) v(en) v(ref_en) v(pass_en) v(ready) v(pgood) iout
 .endc
@@ -119,10 +147,10 @@ def bench():
     # every rise of ready and wherever ready is high, whichever way the dropout went.
     falls = crossings(time, data["ready"], half, "fall")
     dropout_falls = falls[(falls > DROPOUT) & (falls < RAIL_LOST)]
-    expected_falls = 2 + len(dropout_falls)
+    expected_falls = 3 + len(dropout_falls)
     if len(falls) < expected_falls:
         raise MeasureError(f"ready fell {len(falls)} times in the burst, not {expected_falls} or more "
-                           f"({'dropout, ' if len(dropout_falls) else ''}rail lost, enable low)")
+                           f"({'dropout, ' if len(dropout_falls) else ''}rail lost, enable low, sag)")
 
     # ready may only rise over an output inside the window
     rises = crossings(time, data["ready"], half, "rise")
@@ -132,12 +160,37 @@ def bench():
                            f"{'after the dropout, ' if len(dropout_falls) else ''}rail back, second wake)")
     ready_rise_vout = min(float(np.interp(rise, time, vout)) for rise in rises)
 
-    # ready may stand over an output under the window only for pgood's own delay: the lowest vout
-    # READY_DELAY before any instant at which ready is high
+    # pgood's falling trip: vout where pgood falls on the slow sag, which must start well above it
+    pgood_falls = crossings(time, data["pgood"], half, "fall")
+    sag_falls = pgood_falls[(pgood_falls > SAG) & (pgood_falls < ENABLE_END)]
+    if not len(sag_falls):
+        raise MeasureError(f"pgood did not fall in the sag, the source down to {SAG_TO:g} V")
+    if sag_falls[0] < SAG_SLOW:
+        raise MeasureError(f"pgood fell at {sag_falls[0] * 1e3:.4f} ms, before the slow sag")
+    trip = float(np.interp(sag_falls[0], time, vout))
+    sag_start = float(np.interp(SAG_SLOW, time, vout))
+    if sag_start < trip + SAG_CLEAR:
+        raise MeasureError(f"vout {sag_start:.4f} V where the slow sag starts, not {SAG_CLEAR * 1e3:g} mV "
+                           f"above pgood's trip ({trip:.4f} V)")
+
+    # pgood's delay at the rail loss, from vout's last fall through the trip
+    loss_falls = pgood_falls[(pgood_falls > RAIL_LOST) & (pgood_falls < RAIL_BACK)]
+    if not len(loss_falls):
+        raise MeasureError("pgood did not fall when the rail was lost")
+    through = crossings(time, vout, trip, "fall")
+    through = through[(through > RAIL_LOST) & (through < loss_falls[0])]
+    if not len(through):
+        raise MeasureError(f"pgood fell at the rail loss before vout fell through its trip ({trip:.4f} V)")
+    delay = float(loss_falls[0] - through[-1])
+
+    # ready may stand over an output under the window only for pgood's delay: the lowest vout
+    # that delay before any instant at which ready is high
     high = np.concatenate([time[(data["ready"] > half) & (time >= READY_FROM)], falls[falls >= READY_FROM]])
-    ready_vout_min = float(np.interp(high - READY_DELAY, time, vout).min())
+    ready_vout_min = float(np.interp(high - delay, time, vout).min())
     second_enable = crossing(time, data["en"], half, "rise", after=ENABLE_LOW)
     second_ready = crossing(time, data["ready"], half, "rise", after=second_enable)
+    if second_ready > SAG:
+        raise MeasureError(f"ready rose at {second_ready * 1e3:.4f} ms after the second enable, once the sag had begun")
 
     report({
         "vout_v": final,
@@ -156,6 +209,8 @@ def bench():
         "dropout_ready_falls": len(dropout_falls),
         "dropout_vout_min_v": peak(time, vout, DROPOUT, RAIL_LOST, "min")[1],
         "second_ready_us": (second_ready - second_enable) * 1e6,
+        "pgood_trip_v": trip,
+        "pgood_delay_us": delay * 1e6,
     })
 
 
