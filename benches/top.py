@@ -40,12 +40,12 @@ SAG_CLEAR = 10e-3
 
 # READY VALIDITY
 # ready may stand over an output under the window only for the time pgood takes to fall, read in
-# this run at the rail loss from vout's last fall through the sag's trip to pgood's fall at the
-# sequencer's pin. The last fall, because at ff_hot vout first dips through the trip while the
-# rail still falls from 3.0 V and recovers before pgood can fall. Where vout then drifts just
-# under the trip (tt, ff_hot) the delay comes out near 40 us, against 9 us at ss_cold, where it
-# falls straight through. The path from the pin to ready (the asynchronous clear and the kit
-# buffers, tens of nanoseconds) is not allowed for.
+# this run at the rail loss from the last fall of fb/vref through its value at the sag's trip to
+# pgood's fall at the sequencer's pin. The trip is followed as fb/vref because vref droops by
+# 2 to 4% while the rail falls: at tt vout passed the sag's trip 40 us before pgood fell, with
+# fb/vref still above it. The last fall, because at ff_hot vout first dips while the rail still
+# falls from 3.0 V and recovers before pgood can fall. The path from the pin to ready (the
+# asynchronous clear and the kit buffers, tens of nanoseconds) is not allowed for.
 # Before the co-simulation's start edge (2 ns) the bridge shows the sequencer's unknown outputs
 # as vlogic/2, which a kit buffer may read as high: ready is judged from here on
 READY_FROM = 1e-6
@@ -112,10 +112,11 @@ xload vout_load 0 iset bench_load
 xreadyload ready ready_buffered vlogic 0 bench_drive
 
 .control
-save v(vin) v(vout) v(en) v(ref_en) v(pass_en) v(ready) v(pgood) i(vload)
+save v(vin) v(vout) v(en) v(ref_en) v(pass_en) v(ready) v(pgood) i(vload) v(xdut.fb) v(xdut.vref)
 tran 0.5u {STOP:.6g} uic
 let iout = i(vload)
 wrdata burst.txt v(vin) v(vout) v(en) v(ref_en) v(pass_en) v(ready) v(pgood) iout
+wrdata comparator.txt v(xdut.fb) v(xdut.vref)
 .endc
 .end
 """
@@ -168,19 +169,22 @@ def bench():
     if sag_falls[0] < SAG_SLOW:
         raise MeasureError(f"pgood fell at {sag_falls[0] * 1e3:.4f} ms, before the slow sag")
     trip = float(np.interp(sag_falls[0], time, vout))
+    inputs = read_wrdata(env["folder"] / "comparator.txt", ["fb", "vref"])
+    ratio = inputs["fb"] / inputs["vref"]
+    trip_ratio = float(np.interp(sag_falls[0], inputs["time"], ratio))
     sag_start = float(np.interp(SAG_SLOW, time, vout))
     if sag_start < trip + SAG_CLEAR:
         raise MeasureError(f"vout {sag_start:.4f} V where the slow sag starts, not {SAG_CLEAR * 1e3:g} mV "
                            f"above pgood's trip ({trip:.4f} V)")
 
-    # pgood's delay at the rail loss, from vout's last fall through the trip
+    # pgood's delay at the rail loss, from fb/vref's last fall through the trip
     loss_falls = pgood_falls[(pgood_falls > RAIL_LOST) & (pgood_falls < RAIL_BACK)]
     if not len(loss_falls):
         raise MeasureError("pgood did not fall when the rail was lost")
-    through = crossings(time, vout, trip, "fall")
+    through = crossings(inputs["time"], ratio, trip_ratio, "fall")
     through = through[(through > RAIL_LOST) & (through < loss_falls[0])]
     if not len(through):
-        raise MeasureError(f"pgood fell at the rail loss before vout fell through its trip ({trip:.4f} V)")
+        raise MeasureError(f"pgood fell at the rail loss before fb/vref fell through its trip ({trip_ratio:.4f})")
     delay = float(loss_falls[0] - through[-1])
 
     # ready may stand over an output under the window only for pgood's delay: the lowest vout
