@@ -120,8 +120,7 @@ TAPS = 16
 # After the last check point (3.0 V, 1 uA) the source falls to SAG_TOP and sags at SAG_RATE
 # through dropout, so that vout follows it past pgood's falling trip and back up past its rising
 # one; each trip is read where pgood switches, so it carries the comparator's lag at that slope.
-# From SAG_TOP the rail is then lost in 1 us: vout crosses the trip once, at about 12 mV/us, and
-# pgood's delay runs from that crossing.
+# From SAG_TOP the rail is then lost in 1 us, and fb crosses the trip once, at about 10 mV/us.
 SAG_TOP = 1.28         # over every rising trip seen on fresh draws (99.7% of 1.24 V) and its dropout
 SAG_BOTTOM = 1.08      # under every falling trip seen on fresh draws (94.1% of 1.18 V) and its dropout
 SAG_RATE = 100.0       # V/s, 0.1 mV/us
@@ -254,7 +253,7 @@ def _hold_code(code):
 def saved():
     """The vectors that the search, the check and the sag read: the rest of the circuit is not kept."""
     taps = " ".join(f"v(xdut.xdiv.tap{tap})" for tap in range(TAPS))
-    return f"save v(vout) v(xdut.vref) v(pgood) {taps}"
+    return f"save v(vout) v(xdut.vref) v(xdut.fb) v(pgood) {taps}"
 
 
 def _settled(name, end):
@@ -290,8 +289,7 @@ def _nearest_codes():
 def _pgood_lines(sag, ends, target):
     """Control lines that read pgood's trips and delay on the sag into target[0..4]: pgood before
     the sag, the regulated output there (the last check point), vout at pgood's fall and rise on
-    the slow sag, and the delay from vout's last crossing of the falling trip to pgood's fall when
-    the rail is lost."""
+    the slow sag, and pgood's delay when the rail is lost."""
     top, bottom, back, loss, end = sag
     last = ends[-1]
     return ["let half = vlogic_level/2",
@@ -302,7 +300,12 @@ def _pgood_lines(sag, ends, target):
             "meas tran pg_fall find v(vout) at=$&t_fall",
             "meas tran pg_rise find v(vout) at=$&t_rise",
             f"meas tran t_low when v(pgood)=$&half fall=1 from={loss:.6g} to={end:.6g}",
-            f"meas tran t_cross when v(vout)=$&pg_fall fall=last from={loss:.6g} to=$&t_low",
+            # vref droops as the rail falls, and the comparator sees fb against it: the delay runs
+            # from fb's last fall through the ratio to vref at which pgood fell on the sag
+            "meas tran fb_trip find v(xdut.fb) at=$&t_fall",
+            "meas tran vref_trip find v(xdut.vref) at=$&t_fall",
+            "let over_trip = v(xdut.fb) - fb_trip/vref_trip*v(xdut.vref)",
+            f"meas tran t_cross when over_trip=0 fall=last from={loss:.6g} to=$&t_low",
             "let pg_delay = (t_low - t_cross)*1e6",
             *[f"let {target}[{index}] = {value}" for index, value in
               enumerate(["pg_on", "pg_reg", "pg_fall", "pg_rise", "pg_delay"])]]
