@@ -91,14 +91,14 @@ def deck_head(env, title):
 # and the rail is lost for pgood's delay.
 #
 # Where Newton fails in power-down, ngspice's fallback operating point leaves vin at 0.2 to 1.5 V
-# whatever the .ic says; vin then charges the storage capacitor for ENABLE_AT before the enables
-# rise, since a wake-up on that rising rail put a 22 mV step into the output 0.9 ms later (ss_cold
-# sample 2, doc/failures.md). The input ramps between check levels and the load takes 20 us edges:
-# against 1 us steps the output settles sooner after a fall and a run takes 15% fewer time points.
-# A step is at most MAX_STEP in the holds; at a wake-up or a change of level the truncation error
-# keeps it far shorter (doc/failures.md, trim bench CPU).
-ENABLE_AT = 500e-6     # the enables rise once vin has reached its level (note above)
-WAKE = 700e-6          # from the enables to the first reading
+# whatever the .ic says, and the regulator wakes on a rail that charges its storage capacitor for
+# 600 us; the output then steps by up to 22 mV near 0.9 ms (ss_cold sample 2), so the first
+# readings wait until 1.2 ms (doc/failures.md). The input ramps between check levels and the
+# load takes 20 us edges: against 1 us steps the output settles sooner after a fall and a run
+# takes 15% fewer time points. A step is at most MAX_STEP in the holds; at a wake-up or a change
+# of level the truncation error keeps it far shorter (doc/failures.md, trim bench CPU).
+ENABLE_AT = 10e-6
+WAKE = 1190e-6         # from the enables to the first reading (note above)
 SEARCH_TIME = ENABLE_AT + WAKE  # a code's figure, the taps and vref: the last window of the wake-up
 LOAD_TIME = 400e-6     # after a load step
 VIN_SLOPE = 2e3        # V/s: the input ramps between check levels (note above)
@@ -109,6 +109,7 @@ WINDOW = 20e-6         # each figure is the mean over the last 20 us of its inte
 SETTLE_LAG = 100e-6    # and its movement, against the window that ended 100 us earlier
 EDGE = 1e-6
 MAX_STEP = 3e-6
+SAG_MAX_STEP = 2e-6    # at 3 us, 1 of 20 fresh ff_hot samples stopped in the sag ('timestep too small')
 TRIALS = 3             # code 8, then up to two codes more
 MARGIN = 2e-3          # estimates from a measured code one step away were within 0.2 mV
 STORAGE_TAU = 100e-6   # bench supply, 1 kohm into 100 nF
@@ -323,7 +324,7 @@ def _measure_code(first, corner_temperature=None):
         lines += [f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
     lines += _hold_code("kept[3]")
     window = f"from={SEARCH_TIME - WINDOW:.6g} to={SEARCH_TIME:.6g}"
-    lines += [f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {stop:.6g} 0 {MAX_STEP:.3g}",
+    lines += [f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {stop:.6g} 0 {SAG_MAX_STEP if sag else MAX_STEP:.3g}",
               "let trial = kept[3]",
               f"meas tran vref_search avg v(xdut.vref) {window}", "let vrefs[$&trial] = vref_search"]
     lines += _settled("vcode", SEARCH_TIME)
@@ -396,7 +397,7 @@ def check_control(corner_temperature):
         supply, load, ends, sag, stop = timeline(temperature, corner_temperature)
         lines += ["delete all", f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
         lines += _hold_code("kept[1]")
-        lines += [f"option temp = {temperature}", saved(), f"tran 1u {stop:.6g} 0 {MAX_STEP:.3g}"]
+        lines += [f"option temp = {temperature}", saved(), f"tran 1u {stop:.6g} 0 {SAG_MAX_STEP if sag else MAX_STEP:.3g}"]
         for index, end in enumerate(ends):
             lines += _settled("vpoint", end)
             lines += [f"let points[{points * block + index}] = vpoint", f"let moves[{points * block + index}] = vpoint_moved"]
