@@ -36,53 +36,66 @@ xload vout 0 iset bench_load
 .control
 let peaks = vector(5)
 let lows = vector(5)
+let settles = vector(5)
 
-* rail ramp of 1 us, enable high
-tran 1u 1.5m 0 0.5u
-meas tran peak max v(vout)
-meas tran low min v(vout)
-let peaks[0] = peak
-let lows[0] = low
+* Each case ends once vout has settled after its last event: settle is vout's peak-to-peak over
+* the case's last 100 us. Steps are at most 1 us, and 5 us on the slow ramp: at tt the vlogic
+* case stopped with 'timestep too small' at 3 us, and the ramp at 10 us.
 
-* rail ramp of 10 ms, enable high
-alterparam rise1=10m
-reset
-tran 2u 11m 0 0.5u
-meas tran peak max v(vout)
-meas tran low min v(vout)
-let peaks[1] = peak
-let lows[1] = low
-
-* vlogic absent while the rail rises, then present
-alterparam rise1=1u
-alterparam logic0=0
-alterparam tlogic=1m
-reset
-tran 1u 2m 0 0.5u
-meas tran peak max v(vout)
-meas tran low min v(vout)
-let peaks[2] = peak
-let lows[2] = low
-
-* rail lost mid-burst with enable high, then back
-alterparam logic0=$&vlogic_level
-alterparam tlogic=1
+* rail lost mid-burst with enable high, then back; its first millisecond, before the rail
+* falls, is the case 'rail ramp of 1 us, enable high'
 alterparam source2=0
 alterparam tsource2=1m
 alterparam tsource3=1.5m
 alterparam ref2=2m
 alterparam pass2=2m
 reset
-tran 1u 3m 0 0.5u
+tran 1u 2.2m 0 1u
+meas tran peak max v(vout) to=1m
+meas tran low min v(vout) to=1m
+meas tran settle pp v(vout) from=0.9m to=1m
+let peaks[0] = peak
+let lows[0] = low
+let settles[0] = settle
 meas tran peak max v(vout)
 meas tran low min v(vout)
+meas tran settle pp v(vout) from=2.1m to=2.2m
 let peaks[3] = peak
 let lows[3] = low
+let settles[3] = settle
 
-* enable dropped during wake-up and raised again
+* rail ramp of 10 ms, enable high
 alterparam source2=$&vdd_level
 alterparam tsource2=1
 alterparam tsource3=2
+alterparam ref2=1
+alterparam pass2=1
+alterparam rise1=10m
+reset
+tran 2u 10.5m 0 5u
+meas tran peak max v(vout)
+meas tran low min v(vout)
+meas tran settle pp v(vout) from=10.4m to=10.5m
+let peaks[1] = peak
+let lows[1] = low
+let settles[1] = settle
+
+* vlogic absent while the rail rises, then present
+alterparam rise1=1u
+alterparam logic0=0
+alterparam tlogic=1m
+reset
+tran 1u 1.5m 0 1u
+meas tran peak max v(vout)
+meas tran low min v(vout)
+meas tran settle pp v(vout) from=1.4m to=1.5m
+let peaks[2] = peak
+let lows[2] = low
+let settles[2] = settle
+
+* enable dropped during wake-up and raised again
+alterparam logic0=$&vlogic_level
+alterparam tlogic=1
 alterparam ref1=100u
 alterparam ref2=250u
 alterparam ref3=300u
@@ -90,13 +103,15 @@ alterparam pass1=222u
 alterparam pass2=250u
 alterparam pass3=422u
 reset
-tran 1u 1.5m 0 0.5u
+tran 1u 1m 0 1u
 meas tran peak max v(vout)
 meas tran low min v(vout)
+meas tran settle pp v(vout) from=0.9m to=1m
 let peaks[4] = peak
 let lows[4] = low
+let settles[4] = settle
 
-print peaks lows
+print peaks lows settles
 let vout_peak_v = vecmax(peaks)
 let vout_min_v = vecmin(lows)
 print vout_peak_v vout_min_v
