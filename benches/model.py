@@ -47,9 +47,16 @@ SWEEP_NAMES = ["vin", "vout", "gate", "fb", "vref", "bias_ok", "pgood_hv",
                "i_core", "i_pass_block", "i_vout", "i_source", "i_gate"]
 
 
-def settled_deck(name, env, substitutions=()):
-    """A block deck for this run, its operating point the transient one from rest."""
-    text = prepare((DECKS / f"{name}.sp").read_text(), env)
+def settled_deck(name, env, substitutions=(), stop=None):
+    """A block deck for this run, its operating point the transient one from rest; with stop, its
+    control block ends at that line."""
+    text = (DECKS / f"{name}.sp").read_text()
+    if stop:
+        text, found, _ = text.partition(stop)
+        if not found:
+            raise BenchError(f"{name}.sp has no line {stop.strip()!r}")
+        text += ".endc\n.end\n"
+    text = prepare(text, env)
     for key, value in substitutions:
         text = text.replace(key, value)
     left = re.search(r"@\w+@", text)
@@ -181,20 +188,30 @@ def lag(data, start, idle, sign):
     return crossing(part["time"], current, 0.632 * final, "rise") - start
 
 
+def centre_parameters(env, small, taps):
+    """The parameters that set the regulated output: the reference, the error amplifier's offset
+    and gains, the quiescent current and the divider."""
+    p = {"tnom": env["temp"], "vref0": small["vref_v"], "iq": small["iblocks_a"] - small["ipass_a"],
+         "gm": small["gm_s"], "gout": small["gout_s"], "vsg0": VSG_HELD,
+         "vos": -small["iota0_a"] / small["gm_s"], "r_div": taps["rdiv_ohm"]}
+    for code in range(TAPS):
+        p[f"ratio{code}"] = taps[f"ratio{code}"]
+    return p
+
+
 def parameters(env):
     """Every parameter of the model at this corner, and the fits' residues."""
     ut = BOLTZMANN_OVER_Q * (env["temp"] + 273.15)
     small = small_signal(env)
     data = sweeps(env, small["vref_v"])
     taps = divider(env)
-    p = {"tnom": env["temp"], "vref0": small["vref_v"],
-         "vref_tc": (small["vref_hot_v"] - small["vref_cold_v"]) / (2 * TEMP_STEP)}
+    p = centre_parameters(env, small, taps)
+    p["vref_tc"] = (small["vref_hot_v"] - small["vref_cold_v"]) / (2 * TEMP_STEP)
 
     # supply and enable
     t, vin = data["time"], data["vin"]
     blocks_current = data["i_source"] - data["i_gate"] - data["i_vout"]
     p["ipd"] = average(t, blocks_current, 5e-6, 18e-6)
-    p["iq"] = small["iblocks_a"] - small["ipass_a"]
     bias_ok = crossing(t, data["bias_ok"] - vin / 2, 0.0, "rise", after=ENABLE)
     p["t_bias"] = bias_ok - ENABLE
 
@@ -204,10 +221,7 @@ def parameters(env):
         when = crossing(part["time"], part["pgood_hv"] - part["vin"] / 2, 0.0, edge)
         p[name] = float(np.interp(when, part["time"], part["fb"] / part["vref"]))
 
-    # error amplifier: small signal from blocks.sp, limits and boost from the sweep
-    p["gm"], p["gout"] = small["gm_s"], small["gout_s"]
-    p["vsg0"] = VSG_HELD
-    p["vos"] = -small["iota0_a"] / small["gm_s"]
+    # error amplifier: limits and boost from the sweep
     amp = window(data, AMP)
     error = amp["fb"] - amp["vref"]
     p["itail"] = 0.5 * (float(np.max(amp["i_core"])) - float(np.min(amp["i_core"])))
@@ -229,11 +243,6 @@ def parameters(env):
     # pass device
     law, rms_pass = fit_pass(data, ut)
     p.update(law)
-
-    # divider
-    p["r_div"] = taps["rdiv_ohm"]
-    for code in range(TAPS):
-        p[f"ratio{code}"] = taps[f"ratio{code}"]
 
     fits = {"fit_pass_rms_log": rms_pass, "fit_boost_dn_rms": rms_dn, "fit_boost_up_rms": rms_up,
             "c_ff_fall_f": fall, "c_ff_rise_f": rise}

@@ -30,19 +30,21 @@ xc2 vref 0 cparasitic c=10f
 xc3 gate 0 cparasitic c=10f
 
 .control
-op
-let vref_v = v(vref)
-let iota0_a = -i(vscore)
-let iblocks_a = -i(vvin) - i(vgate)
-let ipass_a = i(vvout)
-print vref_v iota0_a iblocks_a ipass_a
+* OPERATING POINT AND GAINS
+* Every analysis here begins with a 2 ms transient for its operating point, so the first ac
+* keeps its own (plot op1) and no op is run for it.
+option keepopinfo
 
 * the error amplifier's transconductance (verr), then its output conductance and the gate's
 * capacitances (the gate moved against vin and vout)
 alter verr ac = 1
 ac lin 1 10 10
 let gm_s = real(-i(vscore))
-print gm_s
+let vref_v = op1.v(vref)
+let iota0_a = -op1.i(vscore)
+let iblocks_a = -op1.i(vvin) - op1.i(vgate)
+let ipass_a = op1.i(vvout)
+print vref_v iota0_a iblocks_a ipass_a gm_s
 alter verr ac = 0
 alter vgate ac = 1
 ac lin 1 1k 1k
@@ -52,6 +54,9 @@ let gout_s = -real(i(vscore))
 let cgate_core_f = -imag(i(vscore))/(2*pi*1e3)
 let cgate_pass_f = -imag(i(vspass))/(2*pi*1e3)
 print gout_s cgate_core_f cgate_pass_f
+
+* CAPACITORS TO VOUT AND THE REFERENCE'S SLOPE
+* benches/centre.py runs this deck only up to here, for the figures above
 alter vgate ac = 0
 alter vvout ac = 1
 ac lin 1 1k 1k
