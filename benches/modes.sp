@@ -39,8 +39,9 @@ let lows = vector(5)
 let settles = vector(5)
 
 * Each case ends once vout has settled after its last event: settle is vout's peak-to-peak over
-* the case's last 100 us. Steps are at most 1 us, and 5 us on the slow ramp: at tt the vlogic
-* case stopped with 'timestep too small' at 3 us, and the ramp at 10 us.
+* the case's last 100 us. Steps are at most 1 us, and 2 us on the slow ramp. Longer ones stopped
+* the transient with 'timestep too small': the vlogic case at 3 us (tt), the ramp at 5 us
+* (fs_cold_16) and at 10 us (tt).
 
 * rail lost mid-burst with enable high, then back; its first millisecond, before the rail
 * falls, is the case 'rail ramp of 1 us, enable high'
@@ -72,7 +73,7 @@ alterparam ref2=1
 alterparam pass2=1
 alterparam rise1=10m
 reset
-tran 2u 10.5m 0 5u
+tran 2u 10.5m 0 2u
 meas tran peak max v(vout)
 meas tran low min v(vout)
 meas tran settle pp v(vout) from=10.4m to=10.5m
