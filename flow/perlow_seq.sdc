@@ -18,8 +18,9 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # DRIVE AND LOAD
 # Every input edge as from the kit's sg13g2_buf_1, the cell that benches/seq_cosim.inc puts on
-# each of the sequencer's pins in the whole-circuit bench. pgood comes from perlow_ls_dn, whose
-# long-channel stages are far slower than that (signoff/pending, pgood_edge).
+# the sequencer's pins in the whole-circuit bench (the clock there comes through 1 kohm alone).
+# pgood comes from perlow_ls_dn, whose long-channel stages are far slower than that
+# (signoff/pending, pgood_edge).
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 # ref_en and pass_en each drive a perlow_ls_up input, 1.5 um2 of thick-oxide gate in all, and
 # the wire into the macro; ready leaves the macro for the monitor's logic. 10 fF on each.
