@@ -24,6 +24,7 @@ BEGIN = "<!-- TABLE_BEGIN -->"
 END = "<!-- TABLE_END -->"
 SOURCES = {
     "model": "model and transistors",
+    "centre": "model, its parameters from the transistors",
     "logic": "Icarus (RTL)",
     "flow": "OpenROAD (routed sequencer)",
 }
