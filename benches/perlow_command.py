@@ -383,14 +383,15 @@ def check_control(corner_temperature):
     (code 8 gets one as a repeat), then the chosen code woken at 0 and 70 C, the pgood sag at the
     corner's temperature, and the figures."""
     points = len(CHECK_POINTS)
-    lines = ["if checked[chosen] lt 1", "let kept[3] = chosen"] + _measure_code(False, corner_temperature) + ["end"]
-    lines += ["let kept[2] = vrefs[chosen]"]
+    lines = ["if checked[kept[1]] lt 1", "let kept[3] = kept[1]"] + _measure_code(False, corner_temperature) + ["end"]
+    # a repeat's transient makes a new plot, where chosen is gone: kept[1] holds it
+    lines += ["let kept[2] = vrefs[kept[1]]"]
     for index in range(points):
-        lines += [f"let slot = chosen*{points} + {index}", f"let points[{index}] = code_points[slot]",
+        lines += [f"let slot = kept[1]*{points} + {index}", f"let points[{index}] = code_points[slot]",
                   f"let moves[{index}] = code_moves[slot]"]
     if corner_temperature == TRIM_TEMP:
         for index in range(len(PGOOD_FIGURES)):
-            lines += [f"let slot = chosen*{len(PGOOD_FIGURES)} + {index}", f"let pgood_figures[{index}] = code_pgood[slot]"]
+            lines += [f"let slot = kept[1]*{len(PGOOD_FIGURES)} + {index}", f"let pgood_figures[{index}] = code_pgood[slot]"]
     for block, temperature in enumerate(CHECK_TEMPS):
         if temperature == TRIM_TEMP:
             continue
