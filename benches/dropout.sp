@@ -27,7 +27,7 @@ xload vout 0 iset bench_load
 
 * Dropout is vin - vout where vout has fallen 2% below its regulated value.
 .control
-tran 2u 6m 0 0.5u
+tran 2u 6m 0 3u
 meas tran vout_reg avg v(vout) from=0.9m to=1m
 let edge = 0.98*vout_reg
 meas tran tdrop when v(vout)=$&edge fall=1

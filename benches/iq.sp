@@ -26,7 +26,7 @@ isetting 0 iset {iload}
 vload vout vout_load 0
 xload vout_load 0 iset bench_load
 
-.tran 2u 3m 0 0.5u
+.tran 2u 3m 0 3u
 .meas tran iin avg i(vsense) from=2m to=3m
 .meas tran iout avg i(vload) from=2m to=3m
 .meas tran vout_v avg v(vout) from=2m to=3m

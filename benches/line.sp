@@ -26,7 +26,7 @@ xdut vin vout 0 vlogic ref_en pass_en trim3 trim2 trim1 trim0 pgood perlow
 isetting 0 iset {iload}
 xload vout 0 iset bench_load
 
-.tran 2u 5.9m 0 0.5u
+.tran 2u 5.9m 0 3u
 .meas tran vout_16 avg v(vout) from=1.8m to=1.9m
 .meas tran vout_23 avg v(vout) from=3.8m to=3.9m
 .meas tran vout_30 avg v(vout) from=5.8m to=5.9m

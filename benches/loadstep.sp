@@ -23,7 +23,7 @@ xdut vin vout 0 vlogic ref_en pass_en trim3 trim2 trim1 trim0 pgood perlow
 isetting 0 iset PWL(0 1u 1.5m 1u 1.51m 5u 2.5m 5u 2.51m 1u)
 xload vout 0 iset bench_load
 
-.tran 1u 3.2m 0 0.5u
+.tran 1u 3.2m 0 3u
 .meas tran vbefore avg v(vout) from=1.4m to=1.5m
 .meas tran vdip min v(vout) from=1.5m to=2.5m
 .meas tran undershoot_mv param='(vbefore-vdip)*1e3'

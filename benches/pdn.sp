@@ -25,7 +25,8 @@ isetting 0 iset {iload}
 xload vout 0 iset bench_load
 
 * Taken from a settled transient: a failed operating point would leave latches undecided.
-.tran 2u 2m 0 0.5u
+* Steps of at most 1 us: at 2 and 3 us the 6.6 pA drawn at tt read 6% and 4% lower.
+.tran 2u 2m 0 1u
 .meas tran ipd_a avg i(vsense) from=1.5m to=2m
 .meas tran ipd_na param='ipd_a*1e9'
 .meas tran vout_max_v max v(vout) from=1m to=2m

@@ -25,20 +25,20 @@ vprobe vin iprobe 0
 .control
 let currents = vector(3)
 * input ramp of 1 us with enable high
-tran 1u 800u 0 0.5u uic
+tran 1u 800u 0 3u uic
 meas tran iref_fast avg i(vprobe) from=700u to=800u
 let currents[0] = iref_fast
 * input ramp of 10 ms with enable high
 alterparam tramp=10m
 reset
-tran 5u 10.8m 0 0.5u uic
+tran 5u 10.8m 0 3u uic
 meas tran iref_slow avg i(vprobe) from=10.7m to=10.8m
 let currents[1] = iref_slow
 * enable edge on a settled input
 alterparam tramp=1u
 alterparam tenable=500u
 reset
-tran 1u 1.3m 0 0.5u uic
+tran 1u 1.3m 0 3u uic
 meas tran iref_edge avg i(vprobe) from=1.2m to=1.3m
 let currents[2] = iref_edge
 print currents
