@@ -1,6 +1,7 @@
 Perlow loop gain, broken at the feedback tap
 .include circuits/perlow_core.spice
 .include benches/fixture.inc
+.option klu
 .param iload=10u
 * benches/settled.py takes the operating point from a transient from rest (ngspice's optran)
 
@@ -41,9 +42,13 @@ isetting 0 iset {iload}
 xload vout 0 iset bench_load
 
 .control
-op
+* The ac analysis finds its own operating point by a transient from rest. keepopinfo keeps that
+* point as plot op1, where the DC figures are read, instead of a second transient for an op.
+option keepopinfo
+ac dec 40 1 10meg
 
 * the slew boost and the anti-windup clamp idle while the loop regulates
+setplot op1
 let boost = vector(2)
 let boost[0] = v(vin) - v(xpass.bup)
 let boost[1] = v(vin) - v(xpass.bdown)
@@ -51,7 +56,7 @@ let boost_vsg_mv = vecmax(boost)*1e3
 let clamp_vsg_mv = (v(vout) - v(gate))*1e3
 print boost_vsg_mv clamp_vsg_mv
 
-ac dec 40 1 10meg
+setplot ac1
 let loopgain = -v(tap)/v(fb)
 let magnitude = db(loopgain)
 let phase = 180/pi*cph(loopgain)

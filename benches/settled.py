@@ -17,7 +17,17 @@ from perlow_command import BenchError, ROOT, drawn, environment, main, run_ngspi
 # about 400 us (perlow_pass). From 2 ms on, the figures moved by under 0.2 mV and 0.01 deg: loop
 # bench at 1 uA, 1.5 and 3 ms at tt, 2 and 3 ms at ss_cold sample 1 (development runs of a2eb774);
 # 1 ms left vup unsettled and vout 8 mV high at tt.
+#
+# Its steps: the loop, noise and vref decks take steps of up to 1 us, and OPTRAN, which the
+# events and model benches import, keeps 0.5 us. ngspice makes the first step from rest a
+# hundredth of the maximum step, and where Newton fails at that point every shorter retry fails
+# too ('timestep too small' at vin). Which mismatch draws fail is erratic, and longer steps fail
+# more of them: the loop deck's transient from rest at tt and 1 uA, run by hand, failed for 7 of
+# seeds 6 to 125 at 0.5 us, 10 of them at 1 us and 10 of seeds 6 to 45 at 3 us. At 3 us 3 of the
+# 12 loop runs at tt failed as well (mismatch samples 1 and 2 at 1 uA, sample 1 at 20 uA); at
+# 1 us every run of the rows passes.
 OPTRAN = "optran 0 0 0 0.5u 2m 0"
+BENCH_OPTRAN = "optran 0 0 0 1u 2m 0"
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b", re.I | re.M | re.S)
 
 
@@ -35,9 +45,9 @@ def prepare(text, env):
     return title + "\n" + head + rest
 
 
-def with_transient_op(text):
+def with_transient_op(text, optran=OPTRAN):
     """The deck with ngspice's transient operating point set first in its .control block."""
-    return re.sub(r"^\.control\b", f".control\n{OPTRAN}", text, count=1, flags=re.I | re.M)
+    return re.sub(r"^\.control\b", f".control\n{optran}", text, count=1, flags=re.I | re.M)
 
 
 def require_transient_op(log):
@@ -53,7 +63,7 @@ def bench(deck):
         raise BenchError(f"{deck} has no .control block")
     if re.search(r"^\.nodeset\b", text, re.I | re.M):
         raise BenchError(f"{deck} sets nodesets, which would seed the transient operating point")
-    log = run_ngspice(with_transient_op(text), "settled", env["folder"])
+    log = run_ngspice(with_transient_op(text, BENCH_OPTRAN), "settled", env["folder"])
     require_transient_op(log)
     printed = re.findall(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
     if not printed:

@@ -1,6 +1,7 @@
 Perlow reference voltage over temperature
 .include circuits/perlow_core.spice
 .include benches/fixture.inc
+.option klu
 
 * One operating point at each of nine temperatures, each ngspice's transient operating point
 * from rest (benches/settled.py), so that no point starts from another's state. A DC sweep of
@@ -22,8 +23,8 @@ xpass vin 0 gate vout vref vref 0 ref_en_hv nbias pbias bias_ok perlow_pass
 xpg vref vref nbias pbias 0 bias_ok pgood_hv vin 0 perlow_pgood
 
 .control
-* vref settles within 0.5 ms of the rail at every corner; its operating point is the 1.5 ms point
-optran 0 0 0 0.5u 1.5m 0
+* vref settles within 0.5 ms of the rail at every corner; its operating point is the 1 ms point
+optran 0 0 0 1u 1m 0
 let vrefs = vector(9)
 let index = 0
 foreach celsius 0 10 20 27 35 45 55 62 70
