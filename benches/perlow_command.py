@@ -290,26 +290,41 @@ def _nearest_codes():
 def _pgood_lines(sag, ends, target):
     """Control lines that read pgood's trips and delay on the sag into target[0..4]: pgood before
     the sag, the regulated output there (the last check point), vout at pgood's fall and rise on
-    the slow sag, and pgood's delay when the rail is lost."""
+    the slow sag, and pgood's delay when the rail is lost. A figure whose edge does not come in
+    its window stays at -1: where the regulated output sits inside pgood's hysteresis, pgood
+    falls as the input leaves the last check point and never rises again."""
     top, bottom, back, loss, end = sag
     last = ends[-1]
     return ["let half = vlogic_level/2",
+            *[f"let {target}[{index}] = -1" for index in range(len(PGOOD_FIGURES))],
             f"meas tran pg_on avg v(pgood) from={last - WINDOW:.6g} to={last:.6g}",
             f"meas tran pg_reg avg v(vout) from={last - WINDOW:.6g} to={last:.6g}",
-            f"meas tran t_fall when v(pgood)=$&half fall=last from={top:.6g} to={back:.6g}",
-            f"meas tran t_rise when v(pgood)=$&half rise=last from={bottom:.6g} to={loss:.6g}",
-            "meas tran pg_fall find v(vout) at=$&t_fall",
-            "meas tran pg_rise find v(vout) at=$&t_rise",
-            f"meas tran t_low when v(pgood)=$&half fall=1 from={loss:.6g} to={end:.6g}",
+            f"let {target}[0] = pg_on", f"let {target}[1] = pg_reg",
+            f"meas tran pg_low min v(pgood) from={last:.6g} to={back:.6g}",
+            f"meas tran pg_back max v(pgood) from={bottom:.6g} to={loss:.6g}",
+            f"meas tran pg_lost avg v(pgood) from={loss - WINDOW:.6g} to={loss:.6g}",
+            "let fell = 0",
+            "if pg_on gt half", "  if pg_low lt half", "    let fell = 1", "  end", "end",
+            "if fell gt 0",
+            f"  meas tran t_fall when v(pgood)=$&half fall=last from={last:.6g} to={back:.6g}",
+            "  meas tran pg_fall find v(vout) at=$&t_fall",
+            f"  let {target}[2] = pg_fall",
+            "  if pg_back gt half",
+            f"    meas tran t_rise when v(pgood)=$&half rise=last from={bottom:.6g} to={loss:.6g}",
+            "    meas tran pg_rise find v(vout) at=$&t_rise",
+            f"    let {target}[3] = pg_rise",
+            "  end",
             # vref droops as the rail falls, and the comparator sees fb against it: the delay runs
             # from fb's last fall through the ratio to vref at which pgood fell on the sag
-            "meas tran fb_trip find v(xdut.fb) at=$&t_fall",
-            "meas tran vref_trip find v(xdut.vref) at=$&t_fall",
-            "let over_trip = v(xdut.fb) - fb_trip/vref_trip*v(xdut.vref)",
-            f"meas tran t_cross when over_trip=0 fall=last from={loss:.6g} to=$&t_low",
-            "let pg_delay = (t_low - t_cross)*1e6",
-            *[f"let {target}[{index}] = {value}" for index, value in
-              enumerate(["pg_on", "pg_reg", "pg_fall", "pg_rise", "pg_delay"])]]
+            "  if pg_lost gt half",
+            f"    meas tran t_low when v(pgood)=$&half fall=1 from={loss:.6g} to={end:.6g}",
+            "    meas tran fb_trip find v(xdut.fb) at=$&t_fall",
+            "    meas tran vref_trip find v(xdut.vref) at=$&t_fall",
+            "    let over_trip = v(xdut.fb) - fb_trip/vref_trip*v(xdut.vref)",
+            f"    meas tran t_cross when over_trip=0 fall=last from={loss:.6g} to=$&t_low",
+            f"    let {target}[4] = (t_low - t_cross)*1e6",
+            "  end",
+            "end"]
 
 
 def _measure_code(first, corner_temperature=None):
@@ -414,16 +429,11 @@ def check_control(corner_temperature):
               "  if outputs[code] ge 0", "    if search_moves[code] gt search_moved_mv",
               "      let search_moved_mv = search_moves[code]", "    end", "  end", "  let code = code + 1", "end",
               "let sample_shift_mv = abs(kept[2] - kept[0])*1e3",
-              "let pgood_on_v = pgood_figures[0]",
-              "let fall_pct = 100*pgood_figures[2]/pgood_figures[1]",
-              "let rise_pct = 100*pgood_figures[3]/pgood_figures[1]",
-              "let hysteresis_pct = rise_pct - fall_pct",
-              "let pgood_fall_v = fall_pct/100*vout_min_v",
-              "let pgood_rise_v = rise_pct/100*vout_min_v",
-              "let pgood_rise_margin_pct = 100 - rise_pct",
+              "let pgood_on_v = pgood_figures[0]", "let pgood_reg_v = pgood_figures[1]",
+              "let pgood_fall_vout_v = pgood_figures[2]", "let pgood_rise_vout_v = pgood_figures[3]",
               "let pgood_delay_us = pgood_figures[4]",
               "print vout_min_v vout_max_v sample_shift_mv check_moved_mv search_moved_mv",
-              "print pgood_on_v fall_pct rise_pct hysteresis_pct pgood_fall_v pgood_rise_v pgood_rise_margin_pct pgood_delay_us"]
+              "print pgood_on_v pgood_reg_v pgood_fall_vout_v pgood_rise_vout_v pgood_delay_us"]
     return "\n".join(lines) + "\n"
 
 

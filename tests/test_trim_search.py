@@ -161,3 +161,36 @@ def test_sag_only_at_the_corners_temperature():
         for corner in command.CHECK_TEMPS:
             sag = command.timeline(temperature, corner)[3]
             assert (sag is not None) == (temperature == corner)
+
+
+# PGOOD'S TRIPS FROM THE SAG
+
+import trim  # noqa: E402
+
+
+def sag_values(fall=1.164, rise=1.170, delay=5.0, on=1.2):
+    return {"vout_min_v": 1.19, "pgood_on_v": on, "pgood_reg_v": 1.2, "pgood_fall_vout_v": fall,
+            "pgood_rise_vout_v": rise, "pgood_delay_us": delay}
+
+
+def test_trips_are_scaled_to_the_samples_lowest_output():
+    figures = trim.pgood_figures(sag_values(), 1.2)
+    assert figures["fall_pct"] == pytest.approx(97.0)
+    assert figures["pgood_fall_v"] == pytest.approx(0.97 * 1.19)
+    assert figures["rise_pct"] == pytest.approx(97.5)
+    assert figures["pgood_rise_margin_pct"] == pytest.approx(2.5)
+    assert figures["hysteresis_pct"] == pytest.approx(0.5)
+    assert figures["pgood_delay_us"] == pytest.approx(5.0)
+
+
+def test_a_trip_the_sag_did_not_reach_is_left_out():
+    # pgood fell as the input left the last check point and never rose again
+    figures = trim.pgood_figures(sag_values(fall=1.198, rise=-1, delay=-1), 1.2)
+    assert figures["pgood_fall_v"] == pytest.approx(1.198 / 1.2 * 1.19)
+    for name in ("rise_pct", "pgood_rise_v", "pgood_rise_margin_pct", "hysteresis_pct", "pgood_delay_us"):
+        assert name not in figures
+
+
+def test_no_trip_is_read_when_pgood_was_low_before_the_sag():
+    figures = trim.pgood_figures(sag_values(on=0.1), 1.2)
+    assert set(figures) == {"pgood_on_v"}
