@@ -82,13 +82,12 @@ def deck_head(env, title):
 # Every code is measured in a transient of its own that wakes the macro with that code held. No
 # figure follows a code step inside a transient: KLU keeps the pivot order of its last full
 # factorization, which a step of the tree's switches can leave unfit (doc/failures.md, tt sample
-# 7). The trim bench serves every sampled row from one draw: code 8's wake-up gives the taps, the
-# untrimmed output and the first vref; each further trial wakes at 27 C and runs on through the
-# check points, so the chosen code's check at 27 C is its own search transient (code 8, when it
-# is chosen outright, gets that transient as a repeat); then the chosen code wakes at 0 and 70 C.
-# vref at the end of both 27 C wake-ups is a figure of the mismatch draw alone, so the two must
-# agree (DR-7). At the corner's own temperature the input then sags slowly through pgood's trips
-# and the rail is lost for pgood's delay.
+# 7). The trim bench serves every sampled row from one draw: code 8's wake-up gives the taps and
+# the untrimmed output; the chosen code's 27 C check repeats its search transient to the end of
+# the wake-up and runs on through the check points, so vref there must equal the search's unless
+# the sample was redrawn (DR-7); then the chosen code wakes at 0 and 70 C. At the corner's own
+# temperature the input then sags slowly through pgood's trips and the rail is lost for pgood's
+# delay.
 #
 # Where Newton fails in power-down, ngspice's fallback operating point leaves vin at 0.2 to 1.5 V
 # whatever the .ic says, and the regulator wakes on a rail that charges its storage capacitor for
@@ -348,7 +347,6 @@ def _measure_code(first, corner_temperature=None):
         for tap in range(TAPS):
             lines += [f"meas tran vtap avg v(xdut.xdiv.tap{tap}) {window}", f"let taps[{tap}] = vtap"]
     if corner_temperature is not None:
-        lines.append("let checked[$&trial] = 1")
         for index, end in enumerate(ends):
             lines += _settled("vpoint", end)
             lines += [f"let slot = trial*{len(CHECK_POINTS)} + {index}",
@@ -365,12 +363,12 @@ def _init_vectors():
 
     outputs holds each measured code's vout (-1 where not measured), taps each tap's voltage at
     code 8, estimates the outputs estimated from the nearest measured code, vrefs each measured
-    code's vref at the end of its wake-up; kept[0] is code 8's vref there and kept[2] the chosen
-    code's in its 27 C check, kept[1] the chosen code, kept[3] the code being measured and kept[4]
-    the untrimmed output."""
+    code's vref at the end of its wake-up; kept[0] is the chosen code's vref there in the search
+    and kept[2] the same in its 27 C check, kept[1] the chosen code, kept[3] the code being
+    measured and kept[4] the untrimmed output."""
     points = len(CHECK_POINTS)
     return [f"let outputs = vector({TAPS})*0 - 1", f"let taps = vector({TAPS})", f"let estimates = vector({TAPS})*0 - 1",
-            f"let vrefs = vector({TAPS})", f"let search_moves = vector({TAPS})", f"let checked = vector({TAPS})*0",
+            f"let vrefs = vector({TAPS})", f"let search_moves = vector({TAPS})",
             f"let code_points = vector({TAPS * points})", f"let code_moves = vector({TAPS * points})",
             f"let code_pgood = vector({TAPS * len(PGOOD_FIGURES)})", f"let pgood_now = vector({len(PGOOD_FIGURES)})",
             f"let pgood_figures = vector({len(PGOOD_FIGURES)})",
@@ -378,14 +376,14 @@ def _init_vectors():
             "let kept = vector(5)", "let kept[3] = 8"]
 
 
-def search_control(corner_temperature=None):
+def search_control():
     """Control lines of the search at 27 C, 2.3 V and 10 uA, ending with the code nearest 1.2 V in
-    kept[1]. With corner_temperature, every trial after code 8 runs on through the 27 C check."""
+    kept[1]."""
     lines = _init_vectors() + _measure_code(first=True)
-    lines += ["let kept[0] = vrefs[8]", "let kept[4] = outputs[8]"]
+    lines += ["let kept[4] = outputs[8]"]
     # each further code only if one is wanted, nested in the one before: the search ends there
     for _ in range(TRIALS - 1):
-        lines += ["if wanted gt 0", "let kept[3] = next"] + _measure_code(False, corner_temperature)
+        lines += ["if wanted gt 0", "let kept[3] = next"] + _measure_code(first=False)
     lines += ["end"] * (TRIALS - 1)
     lines += ["let chosen = best", "let search_open = wanted", "let kept[1] = chosen",
               "let vout_untrimmed_v = kept[4]",
@@ -394,12 +392,12 @@ def search_control(corner_temperature=None):
 
 
 def check_control(corner_temperature):
-    """Control lines of the check: the chosen code's 27 C points from its own search transient
-    (code 8 gets one as a repeat), then the chosen code woken at 0 and 70 C, the pgood sag at the
-    corner's temperature, and the figures."""
+    """Control lines of the check: the chosen code's search transient repeated and run on through
+    the 27 C points, then the chosen code woken at 0 and 70 C, the pgood sag at the corner's
+    temperature, and the figures."""
     points = len(CHECK_POINTS)
-    lines = ["if checked[kept[1]] lt 1", "let kept[3] = kept[1]"] + _measure_code(False, corner_temperature) + ["end"]
-    # a repeat's transient makes a new plot, where chosen is gone: kept[1] holds it
+    # the repeat's transient makes a new plot, where chosen is gone: kept[1] holds it
+    lines = ["let kept[0] = vrefs[kept[1]]", "let kept[3] = kept[1]"] + _measure_code(False, corner_temperature)
     lines += ["let kept[2] = vrefs[kept[1]]"]
     for index in range(points):
         lines += [f"let slot = kept[1]*{points} + {index}", f"let points[{index}] = code_points[slot]",

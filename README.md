@@ -152,7 +152,8 @@ is not part of CI.
 Both install the Python packages they use (numpy, scipy, matplotlib, pytest) if they are
 missing. `.ci/run` calls `make check`. `make layout` builds build/gds/perlow_core.gds with
 KLayout from the kit's PCells; `make crossings` runs the block benches at the crossed corners
-outside CI and writes doc/crossings.md. `make logic` runs the sequencer's self-checking bench
+outside CI and writes doc/crossings.md. `make fresh BENCH=trim CORNER=ff_hot SEED=101` runs a
+bench's sampled rows on a new mismatch draw of 20 samples outside CI, into build/fresh. `make logic` runs the sequencer's self-checking bench
 and reset test in Icarus (benches/logic/), as the sign-off's logic bench does.
 `make records` takes the model's parameters at tt, ss_cold and ff_hot (the bench `model`) and
 runs bursts at 1 Hz over 5 s and at 10 Hz over 2 s on the model, fed by the piezoelectric

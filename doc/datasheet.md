@@ -120,10 +120,12 @@ ff_hot. The deck holds code 8 untrimmed, so at ss_cold it settles at 1.2547 V an
 
 ![Whole circuit through a burst at tt](burst.png)
 
-The input burst at tt (bench top, with the sequencer in Icarus; `make figures` of 9eabd9e's
-circuits): the rail rises, en wakes the regulator, the load steps from 10 to 20 uA and back, a
-60 us source dropout drops pgood and ready, the rail is lost and returns with en high, en falls
-and a second wake-up follows.
+The input burst at tt (bench top, with the sequencer in Icarus; @BURSTRUN@): the rail rises,
+en wakes the regulator, the load steps from 10 to 20 uA and back, a 60 us source dropout drops
+pgood and ready, the rail is lost and returns with en high, en falls, a second wake-up follows,
+and a slow sag of the input takes pgood and ready down before en falls again. The sag gives
+pgood's trip in the same run, and with it pgood's delay at the rail loss, which is the allowance
+that ready_valid uses.
 
 ![Loop gain and phase at 1 and 20 uA](loop.png)
 
@@ -167,8 +169,10 @@ rail's edges, which the transistor benches judge.
 
 Its parameters are not typed in: the bench `model` takes them at each corner from three block
 decks on the run's own netlist (benches/model/) and then runs the 1 to 5 uA load step on the
-model and on the transistors. In the clean-clone CI run of 1ac02a8 the model's undershoot was
-within 9.1%, 5.3% and 13.0% of the transistors' at tt, ss_cold and ff_hot (limit 20%). Compile
+model and on the transistors. In @CIRUN@ the model's undershoot was
+within @AGREE@ of the transistors' at tt, ss_cold and ff_hot (limit 20%). The
+bench `centre` takes only the parameters that the model's centre needs and solves the model's
+operating point at code 8 (row model_centre); the divider's planted fault is aimed at it. Compile
 it with `openvaf model/perlow.va` and load it with ngspice's `pre_osdi`; `make records` shows
 how (benches/records.py).
 
@@ -227,13 +231,14 @@ capacitance and fanout); worst slack with a 5% derate 0.346 ns at the slow corne
 
 ## Rows not met
 
-From the clean-clone CI run of 1ac02a8; each stands in signoff/pending with its reason.
+From @CIRUN@; each stands in signoff/pending with its reason.
 
 | row | limit | worst figure | reason |
 |---|---|---|---|
 | burst to 3.0 V from 1.6 V or 1.15 V at 1 uA, highest vout (`line_burst_peak`) | at most 1.28 V | 1.2928 V at tt (1.2802 to 1.2928 V) | from a rail sagged to 1.15 V the pass device carries tens of uA when the rail returns at 18 mV/us, and vout follows vin until the gate is lifted; three attempts in doc/failures.md |
 | load released from 20 to 1 uA in 10 us, rise (`load_release_rise`) | at most 60 mV | 65.1 mV at ss_cold (61.3 to 65.1 mV) | the boost's up side lifts the gate only beyond its dead zone, 27 mV above the settled output; three attempts in doc/failures.md |
+| pgood's rising trip at least 0.5% under the sample's lowest trimmed output (`pgood_rise`) | at least 0.5% | @PGRISE@ | at ss_cold sample 5 pgood falls as the input leaves the last check point and does not rise again: the regulated output sits inside pgood's hysteresis (the error amplifier's offset), so that sample gives no figure |
 | output noise, 10 Hz to 100 kHz (`output_noise`, stretch) | at most 300 uVrms | 428.8 uVrms at ff_hot | no attempt made yet; the largest sources at 10 kHz are the reference's two pbias diode devices in the drawn core (signoff/pending) |
 
 Also open: the loop's operating point at the crossing ff_cold_30, mismatch sample 2 (doc/crossings.md),
-pgood's slow edge into the sequencer, and CI's time (213.4 core-minutes in the run of 1ac02a8 against about 150).
+pgood's slow edge into the sequencer@CITIME@.

@@ -439,3 +439,112 @@ blocks netlisted after them, and in the new draw fb sat 20 mV under vref while r
 pgood fell during the rail's first drop, before the window. The run ended SIGNOFF FAIL and the
 change was not merged; whether the bench's window or the circuit should answer was not worked
 out.
+
+## Trim check points read on the tails of their steps
+The trim check held each point 300 us after a load step and 200 us after the input arrived at
+a new level (1 us steps, the source overdriven to charge the storage capacitor). Runs with 1 ms
+holds showed the readings still moving: at tt sample 1 and 0 C the 1.6 V, 1 uA point read
+6.2 mV over its settled value and the 3.0 V, 20 uA point 7.0 mV under it; at 70 C that point
+read 15.5 mV over; at ss, 0 C the 1.6 V point read 15.4 mV over. After an input rise vout dips
+and then overshoots for 600 to 800 us before it settles, after a fall it takes 400 to 500 us and
+after a load step about 400 us. The search read each code 790 us after the enables, when at ss
+the output still rang by 3 to 13 mV. Fix: every figure of the trim bench is read settled, with
+its movement against the window 100 us earlier printed beside it (rows trim_points_settled and
+trim_search_settled, at most 0.5 mV). The holds are 400 us after a load step, 400 us after a
+fall and 1 ms after a rise, and the first readings come 1.2 ms after the start. The input ramps
+at 2 mV/us between levels (the source leads by the storage capacitor's lag, so vin itself is
+the ramp) and the load takes 20 us edges. Against 1 us steps with the same holds the ramps gave
+the same settled figures to within 0.03 mV and 15% fewer time points (tt sample 1), and after a
+fall the output settled in 200 to 300 us rather than 400 to 500.
+
+## A wake-up on a rising rail (trim bench)
+ss_cold sample 2's search read codes 8 and 6 while they still moved by 1.9 and 1.7 mV over their
+last 100 us, 1 ms after the enables, and its 0 C check read its first point while it moved by 20.4
+mV. Cause: where Newton fails in power-down, ngspice's fallback operating point leaves vin at 0.2
+to 1.5 V whatever the .ic says, the enables rise at 10 us, and the regulator wakes on a rail that
+charges its storage capacitor for 600 us; the output then stepped by 22 mV near 0.9 ms and settled
+by 1.2 ms. Raising the enables at 500 us, once the rail had charged, gave a clean wake-up there,
+but on a fresh draw (ff_hot, seed 101) 3 of 20 samples then stopped with 'timestep too small' 67
+us after the enables in their 0 C check; the one of them rerun with the enables at 10 us ran
+through (the other two were not rerun).
+Kept: the enables at 10 us and the first readings at 1.2 ms.
+
+## pgood's trips on a stale output, and its delay on the wrong crossing (LR-4)
+The pgood bench scaled each trip fraction by 1.184 V, an earlier lowest trimmed output, while
+CI's lowest had become 1.18125 V; it ran 5 samples a corner against the trim bench's 10, at code
+8; and it took pgood's delay from vout's first crossing of the trip, which at ff_hot is the dip
+while the rail still falls (fresh draws read 6.5 to 96.6 us). Fix: the trim bench reads the trips
+on a slow sag at the corner's temperature with the sample's own chosen code, after its check
+points, and scales them by the same sample's lowest trimmed output. The rail is then lost from
+1.28 V. The delay runs from fb's last fall through the ratio to vref at which pgood fell on the
+sag: vref droops by 2.4 to 3.7% when the rail falls, so vout passed the trip's voltage up to
+40 us before the comparator's input did (whole-circuit bench at tt). The regulated output that
+the fractions divide is the check point just before the sag (3.0 V, 1 uA), where the pgood bench
+used the corner's own supply; the fractions read 0.2 to 0.4% lower at tt for that alone. At a
+3 us step 3 of 20 fresh ff_hot samples stopped with 'timestep too small' in the sag, below the
+falling trip (1 with the enables at 10 us); the transient with the sag takes steps of at most
+2 us, at which all three ran.
+
+## Whole-circuit bench: time points at the clock's edges
+About 75% of the burst's 48000 time points were steps under 10 ns at the 32 kHz clock's edges,
+where two transistor-level kit buffers switched (one driving the sequencer's clk pin, one inside
+the co-simulation's input gates). The clock drives only the Verilog, through its bridge. Fix:
+the clock is a 100 ns-edged source through 1 kohm with 5 fF at the pin, straight into the
+bridge; en, rst_n, pgood and the three outputs keep their kit cells. A run took a third of its
+CPU time at every corner and every figure stayed within 0.05 mV and 0.1 us.
+
+## ready_valid's allowance typed in from another bench
+The whole-circuit bench judged ready_valid with 16 us of allowance for pgood's delay, a figure
+of an earlier pgood bench run. Fix: the burst ends in a slow sag at 10 uA that reads pgood's
+falling trip (as fb's ratio to vref where pgood falls), and the delay at the rail loss with the
+enable high runs from fb's last fall through that ratio to pgood's fall; that delay is the
+allowance. It reads 5.0, 7.6 and 4.9 us at tt, ss_cold and ff_hot, and ready_valid at ss_cold
+fell from 1.1484 to 1.1243 V with it (the 60 us dropout holds vout at 1.120 to 1.128 V with
+ready high).
+
+## Mode cases held past their settling
+The modes bench ran 19 ms of transients at 0.5 us steps, 22490 time points on the 10 ms ramp
+alone. Each case now ends about 200 us after vout has settled, the 1 us ramp case is read from
+the first millisecond of the rail-loss case (the two waveforms were the same to every time point
+under 1 ms), and steps are at most 1 us (2 us on the 10 ms ramp). Larger steps stopped with
+'timestep too small': 3 us in the vlogic case at tt, 10 us on the ramp at tt, 5 us on the ramp
+at the crossing fs_cold_16. No case's peak or low moved by 0.12 mV or more.
+
+## The model's planted fault on the whole model bench
+The divider's planted fault reran the whole model bench (three block decks, the model's load
+step and the transistors') at three corners, about 12 core-minutes. Fix: a centre bench takes
+the parameters that the model's centre needs (vref, the error amplifier's offset and gains, the
+quiescent current, the divider and a pass-device threshold fitted to the block deck's pass
+current) and solves the model's operating point; row model_centre and the fault moved onto it.
+The model's transient is no use there: with its other parameters at their defaults its loop
+oscillates between about 1.12 and 1.29 V. With the pass device's default law the centre was off
+the full model's by up to 0.48 mV; with the fitted threshold, by 10 to 40 uV.
+
+## Short benches held at 0.5 us through settled holds
+Every transient of the iq, line, load-step, power-down, dropout and start-up benches took steps
+of at most 0.5 us through milliseconds of settled holds, and the loop bench ran its 2 ms
+transient operating point twice a run, once for its op and again inside its ac. Now the
+transients take steps of up to 3 us (1 us in the power-down bench, whose tt figure, a few pA,
+wandered by 4% with the step), the loop bench reads its DC figures from its ac analysis's own
+operating point, the loop and vref decks use KLU (ngspice refuses it for .noise), and the
+transient operating point of the loop, noise and vref benches takes steps of up to 1 us (vref's
+ends at 1 ms). Every figure at tt, ss_cold and ff_hot (the loop's mismatch samples too) stayed
+within 0.03 mV, 0.002 deg and 1%, and these benches' CPU fell to about a third. ngspice makes the
+first step from rest a hundredth of the maximum step, and where Newton fails there every shorter
+retry fails as well: the loop deck's transient from rest at tt and 1 uA, by hand, failed for 7 of
+seeds 6 to 125 at 0.5 us, 10 at 1 us and 10 of seeds 6 to 45 at 3 us, and at 3 us three of the
+rows' own loop runs at tt failed; at 1 us every run of the rows passes. The events and model
+benches keep 0.5 us, with the same hazard on fresh draws. The planted clamp fault, which reran
+the line bench at three corners, is caught by the power-down current at ff_hot (10374.8 nA
+against at most 20, on a patched copy) in one short run.
+
+## Trim trials run on through the check
+A first cut of the merged trim bench let every trial after code 8 run on through the 27 C check
+points (and, at tt, the pgood sag), so that the chosen code's check would be its own search
+transient. Every trial that was not chosen then cost a whole check, and code 8 chosen after a
+trial cost one more as a repeat: in a clean-clone CI run on two cores, stopped early, tt samples
+1 and 2 took 134 and 138 s and samples 3 to 6 221 to 301 s. DR-7's figure then compared two
+different wake-ups, code 8's and the chosen code's, and read 0.30 to 0.33 mV in 9 of 27 CI
+samples (a development run, cause not traced). Kept: trials end with their wake-up, and the
+chosen code's check repeats its search transient and runs on, one check a sample; DR-7 compares
+the same transient twice, as before.
