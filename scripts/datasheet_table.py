@@ -60,8 +60,9 @@ def limit(row):
 
 
 def worst(row, values):
+    # signoff records no value for a row at a corner where a run of it gave none
     if not values:
-        return "not run"
+        return "no figure"
     if "min" in row and "max" not in row:
         return f"{min(values):.4g}"
     if "max" in row and "min" not in row:

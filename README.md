@@ -51,59 +51,59 @@ as soon as pgood falls and raises it again after three good samples.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit 1ac02a8 on this machine
-(8 cores, 32.9 minutes and 213.4 core-minutes of CPU in all, both configurations, tests and the
-GDS included), with the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C);
-the runs of d4082d9 and of d368263 (which only reorganises bench code; 28.1 minutes and 190.8
-core-minutes) gave the same figures. Every transistor figure outside the trim rows is the
-same as in the clean-clone runs of 9eabd9e, dfc197c, 140a328 and 6208702; the trim bench's cut
-(steps of up to 3 us, one wake-up fewer) moved its figures by at most 0.53 mV. The core
-(reference, diode, OTA and Miller capacitor) is its extracted layout; the other blocks are
-schematics with estimated wire loads. Its verdicts: SIGNOFF OPEN for signoff/perlow.toml (every
-failure on the pending list) and SIGNOFF PASS for signoff/perlow_core.toml. The worst value over
-the corners, and samples where a row has them, is given. doc/datasheet.md has every row at every
-corner. CI's CPU time is over the 150 core-minutes it should hold to (signoff/pending, ci_time).
+Every figure below comes from one clean-clone run of `.ci/run` at commit 9f951db on this machine
+(8 cores, 28.8 minutes and 208.8 core-minutes of CPU, nothing beside it), with the corners tt
+(1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C); the run of 14dcc64, which changes only
+the pending list, gave the same figures and the verdicts below, in 30.3 minutes and 212.7
+core-minutes with the core's configuration included (that of 9f951db stopped before it). The core (reference, diode, OTA and
+Miller capacitor) is its extracted layout; the other blocks are schematics with estimated wire
+loads. Its verdicts: SIGNOFF OPEN for signoff/perlow.toml (every failure on the pending list)
+and SIGNOFF PASS for signoff/perlow_core.toml. The worst value over the corners, and samples
+where a row has them, is given. doc/datasheet.md has every row at every corner. CI's CPU time
+is over the 120 core-minutes it must hold to, and about seven times the specification's aim of
+30 minutes on two cores (signoff/pending, ci_time).
 
 | row | limit | result |
 |---|---|---|
 | quiescent current, 10 uA, 1.8 V | at most 400 nA | 355.9 nA (tt) |
-| output after trim, 0-70 C, 1.6-3.0 V, 1-20 uA, 10 samples a corner | 1.12 to 1.28 V | 1.1812 to 1.2392 V |
+| output after trim, 0-70 C, 1.6-3.0 V, 1-20 uA, 10 samples a corner | 1.12 to 1.28 V | 1.1844 to 1.2155 V |
 | trim code at an end, sample kept (DR-4, DR-7) | none, at most 0.5 mV | none of 30; 0 mV |
+| trim points and searched codes settled: movement over their last 100 us | at most 0.5 mV | 0.868 mV (ss_cold sample 8), missed, pending; 0.046 mV |
 | line regulation, 1.6 to 3.0 V, 10 uA | at most 60 mV | 8.55 mV (ff_hot) |
 | load step 1 to 5 uA (10 us edge), undershoot | at most 300 mV | 58.0 mV (ff_hot) |
 | phase margin at 1 and 20 uA | at least 45 deg | 63.8 deg (ff_hot, 1 uA) |
 | phase margin at 1 uA over 5 mismatch samples (tt, ss_cold) | at least 45 deg | 71.1 deg (tt) |
-| wake-up to within 2% | at most 500 us | 288.1 us (ss_cold); 244.1 at tt, 231.2 at ff_hot |
+| wake-up to within 2% | at most 500 us | 289.1 us (ss_cold); 244.1 at tt, 231.4 at ff_hot |
 | power-down current | at most 20 nA | 2.30 nA (ff_hot; 1.03 nA from rest, see below) |
 | reference current after start-up | at least 1 nA | 16.5 nA (ss_cold) |
 | reference slope, 0 to 70 C | at most 200 ppm/K | 53.1 ppm/K (ss_cold) |
 | OTA transconductance | 0.15 to 0.5 uS | 0.210 to 0.369 uS |
 | mode changes, highest vout | at most 1.32 V | 1.2725 V (ss_cold) |
 | input falling 3.0 to 1.6 V, dip | at most 60 mV | 54.1 mV (ss_cold) |
-| load released 20 to 1 uA, rise | at most 60 mV | 65.1 mV (ss_cold), missed, pending |
-| burst to 3.0 V from 1.6 V or 1.15 V at 1 uA, peak | at most 1.28 V | 1.2928 V (tt), missed, pending |
-| lowest vout after such a burst | at least 1.12 V | 1.1362 V (ss_cold) |
-| pgood falling / rising trip, 5 samples a corner | at least 1.12 V / at most 1.178 V | 1.1224 V / 1.1612 V |
-| vout whenever ready is high, less pgood's 16 us | at least 1.12 V | 1.1307 V (ff_hot) |
-| vout at each rise of ready | at least 1.12 V | 1.1799 V (ss_cold) |
+| load released 20 to 1 uA, rise | at most 60 mV | 65.5 mV (ss_cold), missed, pending |
+| burst to 3.0 V from 1.6 V or 1.15 V at 1 uA, peak | at most 1.28 V | 1.2976 V (ss_cold), missed, pending |
+| lowest vout after such a burst | at least 1.12 V | 1.1450 V (ss_cold) |
+| pgood's falling trip at the sample's own lowest trimmed output / its rising trip under that output, 10 samples a corner | at least 1.12 V / at least 0.5% | 1.1263 V (ff_hot sample 6) / 0.96% (tt); none at ss_cold sample 5, pending |
+| vout whenever ready is high, less pgood's delay measured in the same burst (4.9 to 7.6 us) | at least 1.12 V | 1.1307 V (ff_hot) |
+| vout at each rise of ready | at least 1.12 V | 1.1943 V (tt) |
 | boost idle while regulating, nominal and 5 samples (tt, ss_cold) | diode Vsg at most 200 mV | 59.2 mV; 85.8 mV (ss_cold) |
 | output noise, 10 Hz to 100 kHz (stretch) | at most 300 uVrms | 428.8 uVrms (ff_hot), missed, printed |
 | dropout at 20 uA (stretch) | at most 250 mV | 97.6 mV (ss_cold) |
-| model against transistors, 1 to 5 uA step undershoot | within 20% | 9.1% (tt), 5.3% (ss_cold), 13.0% (ff_hot) |
-| model's output at code 8, no mismatch (project row) | 1.12 to 1.28 V | 1.1553 V (ff_hot) to 1.2544 V (ss_cold) |
+| model against transistors, 1 to 5 uA step undershoot | within 20% | 9.1% (tt), 5.4% (ss_cold), 13.1% (ff_hot) |
+| model's output at code 8, no mismatch (project row, bench centre) | 1.12 to 1.28 V | 1.1553 V (ff_hot) to 1.2544 V (ss_cold) |
 | sequencer bench in Icarus, failed checks | 0 | 0 of 64 checks |
 | sequencer reset test, unknown outputs | 0 | 0 in 10059 samples |
 | sequencer through the stock OpenROAD flow: violations | 0 | 0 (DRC, antenna, slew, capacitance, fanout) |
 | sequencer worst slack, 5% derate, slow / fast | at least 0 ns | 0.346 / 0.109 ns (hold; setup 19.1 / 19.6 ns) |
-| planted circuit fault (clamp bulk on vout) | caught | caught by line_regulation (617.1 mV at ff_hot) |
-| planted circuit fault in the model's parameters (divider's top segment 8 legs for 71) | caught | caught by model_centre (1.0373 V at ff_hot) |
+| planted circuit fault (clamp bulk on vout) | caught | caught by power_down_current (10374.8 nA at ff_hot) |
+| planted circuit fault in the model's parameters (divider's top segment 8 legs for 71) | caught | caught by model_centre (1.0376 V at ff_hot) |
 | planted logic fault (ready on two good samples) | caught | caught by logic_bench (10 failed checks) |
 | drawn core: DRC, LVS, start-up alone, area | 0 errors, match | 0 errors, match, 16.5 nA, 49941 um2 |
 
 The wake-up's parts in the same run (top bench): en through the synchroniser 81.5 us, the
 reference count 122.1 us, the gate's slew from vin to conduction 12.5 / 27.8 / 4.1 us and the
-output's slew to 98% 28.0 / 56.7 / 10.3 us at tt / ss_cold / ff_hot; the rest of the settling
-0 / 0 / 13.2 us. The synchroniser and the count are the sequencer's and the same at every
+output's slew to 98% 28.0 / 57.7 / 10.3 us at tt / ss_cold / ff_hot; the rest of the settling
+0 / 0 / 13.3 us. The synchroniser and the count are the sequencer's and the same at every
 corner; the margin to 500 us lies in them.
 
 The power-down current depends on the path by which the bench's first operating point was
@@ -114,10 +114,11 @@ higher state; its cause has not been traced.
 
 ![Whole circuit with its sequencer through one burst at tt](doc/burst.png)
 
-The plot is the whole circuit with its sequencer at tt (`make figures`, a `make main` run of
-9eabd9e's circuits): the rail rises, en wakes the regulator, the load steps from 10 to 20 uA and back, a 60 us
-source dropout drops pgood and ready, the rail is lost and returns with en high, en falls, a
-second wake-up follows and the rail goes down.
+The plot is the whole circuit with its sequencer at tt (the top bench at tt in the clean-clone CI run of 14dcc64, drawn by scripts/plot_burst.py): the rail rises, en wakes
+the regulator, the load steps from 10 to 20 uA and back, a 60 us source dropout drops pgood and
+ready, the rail is lost and returns with en high, en falls, a second wake-up follows, a slow sag
+of the input takes pgood and ready down (it gives pgood's trip and delay in the same run), en
+falls and the rail goes down.
 
 ![The drawn core: reference, diode and R2, OTA and the 5 pF Miller capacitor](doc/perlow_core_layout.png)
 
@@ -126,14 +127,21 @@ zero DRC errors in the kit's deck, an LVS match and the start-up row on the extr
 alone; its planted layout fault (one K unit's drain on nbias) is caught by LVS.
 
 The rows not yet met are listed in `signoff/pending`, which CI prints, with their figures: the
-burst peak and the load release after three recorded attempts each (doc/failures.md), the output
-noise (a stretch row), one crossing whose loop operating point was not found (ff_cold_30,
-mismatch sample 2), pgood's edge into the sequencer, slower than the kit's Liberty covers, and
-CI's time. The
-crossing runs (doc/crossings.md, `make crossings`) are of 9eabd9e. The transient benches
-start in power-down, and signoff notes that their first operating point converged only through
-ngspice's transient fallback; every figure is taken after the enables rise and the circuit
-settles.
+burst peak and the load release after three recorded attempts each (doc/failures.md), pgood's
+rising trip at ss_cold sample 5 and one trim point still settling at ss_cold sample 8 (both
+shown by the mended trim bench), the output noise (a stretch row), one crossing whose loop
+operating point was not found (ff_cold_30, mismatch sample 2), pgood's edge into the sequencer,
+slower than the kit's Liberty covers, and CI's time. The crossing runs (doc/crossings.md, `make
+crossings`) are of 9eabd9e. The transient benches start in power-down, and signoff notes that
+their first operating point converged only through ngspice's transient fallback; every figure is
+taken after the enables rise and the circuit settles.
+
+CI's time went up, not down (doc/failures.md, CI time). The whole-circuit bench now takes a
+third of its CPU, the mode cases and the short benches about half and a third, and the two
+circuit faults run short benches, but the trim bench, which now reads every point settled and
+runs pgood's sag, took 7573 s for its 30 runs, 252 s a run against about 145 before. CI stands at
+208.8 to 212.7 core-minutes against at most 120, about 104 minutes on two cores (not measured under
+taskset) against under 75, and about seven times the specification's aim of 30 minutes.
 
 ## Set-up and use
 
@@ -196,7 +204,7 @@ on its own; it ends SIGNOFF PASS.
 | circuits/ | one SPICE subcircuit a block |
 | layout/ | the core's KLayout script and the script of its picture |
 | rtl/ | the sequencer |
-| benches/ | ngspice decks, the command benches (trim search, whole-circuit burst, large-signal events, settled small-signal runs, the model's parameters and load step, the burst records on the model, the sequencer in Icarus), their shared fixture, the model's block decks (benches/model/), the sequencer's SystemVerilog benches (benches/logic/) and the crossing runs |
+| benches/ | ngspice decks, the command benches (trim search and check with pgood's trips, whole-circuit burst, large-signal events, settled small-signal runs, the model's parameters and load step, the model's centre, the burst records on the model, the sequencer in Icarus), their shared fixture, the model's block decks (benches/model/), the sequencer's SystemVerilog benches (benches/logic/) and the crossing runs |
 | scripts/ | measurement code (measure.py), the test-case generator, the burst plot, the datasheet plots and the datasheet's table |
 | tests/ | pytest of the measurement code, the trim search, the logic bench and the datasheet plots; tests/cases/ holds the generated test waveforms, tests/faults/ the planted faults |
 | signoff/ | the macro's configuration (kind models) and the drawn core's (kind analog), the locked rows' copies and the pending list |

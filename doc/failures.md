@@ -548,3 +548,40 @@ different wake-ups, code 8's and the chosen code's, and read 0.30 to 0.33 mV in 
 samples (a development run, cause not traced). Kept: trials end with their wake-up, and the
 chosen code's check repeats its search transient and runs on, one check a sample; DR-7 compares
 the same transient twice, as before.
+
+## CI time
+CI took 190.8 core-minutes in a quiet clean-clone run of d368263, against at most 120 on a
+machine that may have two cores. The structure was cut where the time went: the whole-circuit
+bench's clock lost its kit buffers (a third of its CPU), the pgood bench was folded into the
+trim bench's one run a sample, the mode cases end once settled, the short benches take longer
+steps in settled holds and the loop bench settles once a run, and the planted circuit faults run
+short benches (the clamp on the power-down current, the divider on the centre bench). The trim
+bench then had to read its points settled (entry above): its holds and the pgood sag make a
+sample about 22 ms of transients against 8.5, and its 30 runs took 7573 s, 252 s a run, against
+about 145 before. The clean-clone run of 9f951db, with nothing beside it, took 208.8 core-minutes
+and 28.8 minutes on 8 cores (12451 s user, 77 s sys, /usr/bin/time around .ci/run); the rerun of
+14dcc64, which changes only the pending list and also ran the core's configuration, took 212.7
+core-minutes and 30.3 minutes. Neither was run under taskset; 208.8 core-minutes come to about
+104 minutes on two cores, against the
+75 asked for and the specification's aim of 30. CI's time stays open (signoff/pending, ci_time).
+
+Figures that moved by more than 0.5 mV, 0.5 deg or 1% between the clean-clone CI runs of
+d368263 and 9f951db (worst over each corner's samples, as doc/datasheet.md gives them to four
+digits):
+- output_trimmed_high: 1.234, 1.225, 1.239 V to 1.211, 1.212, 1.216 V (tt, ss_cold, ff_hot), and
+  output_trimmed_low: 1.184, 1.182, 1.181 V to 1.186, 1.185, 1.184 V. The check points are read
+  settled; before, the 3.0 V, 20 uA points were read on the tail of the input's rise.
+- output_untrimmed: up to 1.231 V to 1.22 V at tt, 1.273 to 1.276 V at ss_cold, 1.169 to 1.166 V
+  at ff_hot: code 8's output read 1.2 ms after the enables, not 0.5 ms.
+- pgood_fall: 1.143, 1.149, 1.122 V to 1.138, 1.146, 1.126 V: each trip scaled by its own sample's
+  lowest trimmed output rather than 1.184 V, divided by the output at 3.0 V and 1 uA rather than
+  at the corner's supply, at the chosen code, over 10 samples rather than 5. pgood_rise changed
+  its form (a margin in % under the sample's output, not a voltage under 1.184 V).
+- At ss_cold the search without mismatch, which the whole-circuit and events benches run,
+  chose code 5 rather than 4, since it reads each code settled: function 1.186 to 1.203 V,
+  ready_rise_output 1.180 to 1.196 V, line_burst_peak 1.280 to 1.298 V, line_burst_low 1.136 to
+  1.145 V and load_release_rise 65.06 to 65.53 mV there. ready_valid at ss_cold, 1.148 to
+  1.140 V, moved with that code and with the allowance now measured (7.6 us, not 16).
+- model_agreement at ss_cold: 5.30 to 5.39% (relative move 1.7%); its cause was not traced
+  beyond the load-step deck's longer steps, which moved the transistors' undershoot by at most
+  0.02 mV.
