@@ -53,15 +53,16 @@ as soon as pgood falls and raises it again after three good samples.
 
 Every figure below comes from one clean-clone run of `.ci/run` at commit 9f951db on this machine
 (8 cores, 28.8 minutes and 208.8 core-minutes of CPU, nothing beside it), with the corners tt
-(1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C); the run of 14dcc64, which changes only
-the pending list, gave the same figures and the verdicts below, in 30.3 minutes and 212.7
-core-minutes with the core's configuration included (that of 9f951db stopped before it). The core (reference, diode, OTA and
-Miller capacitor) is its extracted layout; the other blocks are schematics with estimated wire
-loads. Its verdicts: SIGNOFF OPEN for signoff/perlow.toml (every failure on the pending list)
-and SIGNOFF PASS for signoff/perlow_core.toml. The worst value over the corners, and samples
-where a row has them, is given. doc/datasheet.md has every row at every corner. CI's CPU time
-is over the 120 core-minutes it must hold to, and about seven times the specification's aim of
-30 minutes on two cores (signoff/pending, ci_time).
+(1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C). That run ended SIGNOFF FAIL on
+the new row trim_points_settled (ss_cold sample 8), which then went on the pending list; the
+clean-clone run of 14dcc64, which changes only that list, gave the same figures in 30.3 minutes
+and 212.7 core-minutes, the core's configuration included, and the verdicts: SIGNOFF OPEN for
+signoff/perlow.toml (every failure on the pending list) and SIGNOFF PASS for
+signoff/perlow_core.toml. The core (reference, diode, OTA and Miller capacitor) is its extracted
+layout; the other blocks are schematics with estimated wire loads. The worst value over the
+corners, and samples where a row has them, is given. doc/datasheet.md has every row at every
+corner. CI's CPU time is over the 120 core-minutes it must hold to, and about seven times the
+specification's aim of 30 minutes on two cores (signoff/pending, ci_time).
 
 | row | limit | result |
 |---|---|---|
