@@ -585,3 +585,13 @@ digits):
 - model_agreement at ss_cold: 5.30 to 5.39% (relative move 1.7%); its cause was not traced
   beyond the load-step deck's longer steps, which moved the transistors' undershoot by at most
   0.02 mV.
+
+## A fresh draw of the trim bench
+`make fresh BENCH=trim CORNER=ff_hot SEED=101` (20 samples, at 8debf0f) ran every sample
+through, where an earlier cut of the bench had stopped 6 of the same 20 with 'timestep too
+small'. Trimmed output 1.1857 to 1.2117 V, no end code, the sample kept to 0 mV, check points
+settled to 0.202 mV and searched codes to 0.008 mV. pgood's falling trip at each sample's lowest
+trimmed output 1.1276 to 1.1599 V, and its rising trip 2.41 to 4.59% under that output; pgood's
+delay 3.2 to 4.5 us. Every sample holds the rows, but the falling trips' mean less three standard
+deviations is 1.1162 V, under the 1.12 V window: the trip's spread over draws is LR-2's (RP-1),
+for the power-good work to narrow. The other corners had no fresh draw.
