@@ -265,6 +265,16 @@ def _settled(name, end):
             f"let {name}_moved = abs({name} - {name}_early)*1e3"]
 
 
+def _point_lines(block, ends):
+    """Control lines that read the check points that end at ends into points and moves, at the
+    slots of temperature block."""
+    lines = []
+    for index, end in enumerate(ends):
+        slot = len(CHECK_POINTS) * block + index
+        lines += _settled("vpoint", end) + [f"let points[{slot}] = vpoint", f"let moves[{slot}] = vpoint_moved"]
+    return lines
+
+
 def _nearest_codes():
     """Control lines that set best, the measured code nearest 1.2 V (a tie keeps the lower), and
     next, the unmeasured code whose estimate from best is nearest 1.2 V, and whether it is wanted."""
@@ -329,8 +339,8 @@ def _pgood_lines(sag, ends, target):
 def _measure_code(first, corner_temperature=None):
     """Control lines of one searched code's transient: the trial held on the pins from power-down,
     its output, vref and their movement at the end of the wake-up. Code 8's, first, also gives the
-    taps and the untrimmed output. With corner_temperature, the transient runs on through the 27 C
-    check points (and the sag, at a 27 C corner) into arrays indexed by the code."""
+    taps and the untrimmed output. With corner_temperature, the transient is the chosen code's 27 C
+    check: it runs on through the check points (and the sag, at a 27 C corner)."""
     stop, sag = SEARCH_TIME, None
     lines = ["delete all"]
     if corner_temperature is not None:
@@ -346,16 +356,12 @@ def _measure_code(first, corner_temperature=None):
     if first:
         for tap in range(TAPS):
             lines += [f"meas tran vtap avg v(xdut.xdiv.tap{tap}) {window}", f"let taps[{tap}] = vtap"]
-    if corner_temperature is not None:
-        for index, end in enumerate(ends):
-            lines += _settled("vpoint", end)
-            lines += [f"let slot = trial*{len(CHECK_POINTS)} + {index}",
-                      "let code_points[$&slot] = vpoint", "let code_moves[$&slot] = vpoint_moved"]
-        if sag:
-            lines += _pgood_lines(sag, ends, "pgood_now")
-            for index in range(len(PGOOD_FIGURES)):
-                lines += [f"let slot = trial*{len(PGOOD_FIGURES)} + {index}", f"let code_pgood[$&slot] = pgood_now[{index}]"]
-    return lines + _nearest_codes()
+    if corner_temperature is None:
+        return lines + _nearest_codes()
+    lines += _point_lines(CHECK_TEMPS.index(TRIM_TEMP), ends)
+    if sag:
+        lines += _pgood_lines(sag, ends, "pgood_figures")
+    return lines
 
 
 def _init_vectors():
@@ -369,8 +375,6 @@ def _init_vectors():
     points = len(CHECK_POINTS)
     return [f"let outputs = vector({TAPS})*0 - 1", f"let taps = vector({TAPS})", f"let estimates = vector({TAPS})*0 - 1",
             f"let vrefs = vector({TAPS})", f"let search_moves = vector({TAPS})",
-            f"let code_points = vector({TAPS * points})", f"let code_moves = vector({TAPS * points})",
-            f"let code_pgood = vector({TAPS * len(PGOOD_FIGURES)})", f"let pgood_now = vector({len(PGOOD_FIGURES)})",
             f"let pgood_figures = vector({len(PGOOD_FIGURES)})",
             f"let points = vector({points * len(CHECK_TEMPS)})", f"let moves = vector({points * len(CHECK_TEMPS)})",
             "let kept = vector(5)", "let kept[3] = 8"]
@@ -399,12 +403,6 @@ def check_control(corner_temperature):
     # the repeat's transient makes a new plot, where chosen is gone: kept[1] holds it
     lines = ["let kept[0] = vrefs[kept[1]]", "let kept[3] = kept[1]"] + _measure_code(False, corner_temperature)
     lines += ["let kept[2] = vrefs[kept[1]]"]
-    for index in range(points):
-        lines += [f"let slot = kept[1]*{points} + {index}", f"let points[{index}] = code_points[slot]",
-                  f"let moves[{index}] = code_moves[slot]"]
-    if corner_temperature == TRIM_TEMP:
-        for index in range(len(PGOOD_FIGURES)):
-            lines += [f"let slot = kept[1]*{len(PGOOD_FIGURES)} + {index}", f"let pgood_figures[{index}] = code_pgood[slot]"]
     for block, temperature in enumerate(CHECK_TEMPS):
         if temperature == TRIM_TEMP:
             continue
@@ -412,9 +410,7 @@ def check_control(corner_temperature):
         lines += ["delete all", f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
         lines += _hold_code("kept[1]")
         lines += [f"option temp = {temperature}", saved(), f"tran 1u {stop:.6g} 0 {SAG_MAX_STEP if sag else MAX_STEP:.3g}"]
-        for index, end in enumerate(ends):
-            lines += _settled("vpoint", end)
-            lines += [f"let points[{points * block + index}] = vpoint", f"let moves[{points * block + index}] = vpoint_moved"]
+        lines += _point_lines(block, ends)
         if sag:
             lines += _pgood_lines(sag, ends, "pgood_figures")
     for block, temperature in enumerate(CHECK_TEMPS):
