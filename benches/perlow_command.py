@@ -82,20 +82,24 @@ def deck_head(env, title):
 # Every code is measured in a transient of its own that wakes the macro with that code held. No
 # figure follows a code step inside a transient: KLU keeps the pivot order of its last full
 # factorization, which a step of the tree's switches can leave unfit (doc/failures.md, tt sample
-# 7). The trim bench serves every sampled row from one draw: code 8's wake-up gives the taps and
-# the untrimmed output; the chosen code's 27 C check repeats its search transient to the end of
-# the wake-up and runs on through the check points, so vref there must equal the search's unless
-# the sample was redrawn (DR-7); then the chosen code wakes at 0 and 70 C. At the corner's own
-# temperature the input then sags slowly through pgood's trips and the rail is lost for pgood's
-# delay.
+# 7). The trim bench serves every sampled row from one draw. Each trial carries the 27 C check's
+# supply and load and pauses at the end of its wake-up; when the search ends on the code just
+# measured, that transient resumes through the check points, and otherwise the chosen code wakes
+# again. Code 8's wake-up gives the taps and the untrimmed output, and its vref must equal that of
+# the wake-up the check runs on in unless the sample was redrawn (DR-7). Then the chosen code
+# wakes at 0 and 70 C. At the corner's own temperature the input then sags through pgood's trips
+# and the rail is lost for pgood's delay.
 #
-# Where Newton fails in power-down, ngspice's fallback operating point leaves vin at 0.2 to 1.5 V
-# whatever the .ic says, and the regulator wakes on a rail that charges its storage capacitor for
-# 600 us; the output then steps by up to 22 mV near 0.9 ms (ss_cold sample 2), so the first
-# readings wait until 1.2 ms (doc/failures.md). The input ramps between check levels and the
+# Where Newton and gmin stepping fail in power-down (an OP a sample or two), ngspice's default
+# fallback, a 10 us transient, left vin at 0.2 V whatever the .ic said, and the regulator then
+# woke on a rail still charging its storage capacitor (doc/failures.md). POWER_DOWN_OP makes that
+# fallback a 1 ms power-up from rest with the enables low, which charges the rail; source
+# stepping, which failed wherever gmin stepping did, is skipped. The first readings wait until
+# 1.2 ms. The input ramps between check levels and the
 # load takes 20 us edges: against 1 us steps the output settles sooner after a fall and a run
 # takes 15% fewer time points. A step is at most MAX_STEP in the holds; at a wake-up or a change
 # of level the truncation error keeps it far shorter (doc/failures.md, trim bench CPU).
+POWER_DOWN_OP = "optran 1 1 0 2u 1m 10u"  # at 5 us steps the power-up stopped ('timestep too small')
 ENABLE_AT = 10e-6
 WAKE = 1190e-6         # from the enables to the first reading (note above)
 SEARCH_TIME = ENABLE_AT + WAKE  # a code's figure, the taps and vref: the last window of the wake-up
@@ -123,7 +127,7 @@ TAPS = 16
 # From SAG_TOP the rail is then lost in 1 us, and fb crosses the trip once, at about 10 mV/us.
 SAG_TOP = 1.28         # over every rising trip seen on fresh draws (99.7% of 1.24 V) and its dropout
 SAG_BOTTOM = 1.08      # under every falling trip seen on fresh draws (94.1% of 1.18 V) and its dropout
-SAG_RATE = 100.0       # V/s, 0.1 mV/us
+SAG_RATE = 250.0       # V/s, 0.25 mV/us
 SAG_SETTLE = 50e-6
 RETURN_HOLD = 100e-6
 LOSS_TIME = 150e-6
@@ -339,25 +343,41 @@ def _pgood_lines(sag, ends, target):
 def _measure_code(first, corner_temperature=None):
     """Control lines of one searched code's transient: the trial held on the pins from power-down,
     its output, vref and their movement at the end of the wake-up. Code 8's, first, also gives the
-    taps and the untrimmed output. With corner_temperature, the transient is the chosen code's 27 C
-    check: it runs on through the check points (and the sag, at a 27 C corner)."""
-    stop, sag = SEARCH_TIME, None
+    taps and the untrimmed output. With corner_temperature the transient carries the 27 C check's
+    supply and load, and pauses at the end of the wake-up, so that the check can run on in it."""
+    stop, step = SEARCH_TIME, MAX_STEP
     lines = ["delete all"]
     if corner_temperature is not None:
-        supply, load, ends, sag, stop = timeline(TRIM_TEMP, corner_temperature)
+        supply, load, _, sag, stop = timeline(TRIM_TEMP, corner_temperature)
+        step = SAG_MAX_STEP if sag else MAX_STEP
         lines += [f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
     lines += _hold_code("kept[3]")
+    lines += [f"option temp = {TRIM_TEMP}", saved()]
+    if corner_temperature is not None:
+        lines.append(f"stop when time > {SEARCH_TIME:.6g}")
     window = f"from={SEARCH_TIME - WINDOW:.6g} to={SEARCH_TIME:.6g}"
-    lines += [f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {stop:.6g} 0 {SAG_MAX_STEP if sag else MAX_STEP:.3g}",
-              "let trial = kept[3]",
+    lines += [f"tran 1u {stop:.6g} 0 {step:.3g}", "let trial = kept[3]",
               f"meas tran vref_search avg v(xdut.vref) {window}", "let vrefs[$&trial] = vref_search"]
     lines += _settled("vcode", SEARCH_TIME)
     lines += ["let outputs[$&trial] = vcode", "let search_moves[$&trial] = vcode_moved"]
     if first:
         for tap in range(TAPS):
             lines += [f"meas tran vtap avg v(xdut.xdiv.tap{tap}) {window}", f"let taps[{tap}] = vtap"]
-    if corner_temperature is None:
-        return lines + _nearest_codes()
+    return lines + _nearest_codes()
+
+
+def _check_at_trim_temp(corner_temperature):
+    """Control lines of the chosen code's 27 C check. Where the search ended on the chosen code, its
+    paused transient runs on through the check points (and the sag, at a 27 C corner); otherwise
+    the chosen code wakes again in a transient of its own with the same supply and load."""
+    supply, load, ends, sag, stop = timeline(TRIM_TEMP, corner_temperature)
+    lines = ["if kept[1] eq kept[3]", "delete all", "resume", "else", "delete all",
+             f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
+    lines += _hold_code("kept[1]")
+    lines += [f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {stop:.6g} 0 {SAG_MAX_STEP if sag else MAX_STEP:.3g}",
+              "end",
+              f"meas tran vref_check avg v(xdut.vref) from={SEARCH_TIME - WINDOW:.6g} to={SEARCH_TIME:.6g}",
+              "let kept[2] = vref_check"]
     lines += _point_lines(CHECK_TEMPS.index(TRIM_TEMP), ends)
     if sag:
         lines += _pgood_lines(sag, ends, "pgood_figures")
@@ -369,8 +389,8 @@ def _init_vectors():
 
     outputs holds each measured code's vout (-1 where not measured), taps each tap's voltage at
     code 8, estimates the outputs estimated from the nearest measured code, vrefs each measured
-    code's vref at the end of its wake-up; kept[0] is the chosen code's vref there in the search
-    and kept[2] the same in its 27 C check, kept[1] the chosen code, kept[3] the code being
+    code's vref at the end of its wake-up; kept[0] is code 8's vref there and kept[2] the vref of
+    the wake-up that the 27 C check runs on in, kept[1] the chosen code, kept[3] the code being
     measured and kept[4] the untrimmed output."""
     points = len(CHECK_POINTS)
     return [f"let outputs = vector({TAPS})*0 - 1", f"let taps = vector({TAPS})", f"let estimates = vector({TAPS})*0 - 1",
@@ -380,14 +400,15 @@ def _init_vectors():
             "let kept = vector(5)", "let kept[3] = 8"]
 
 
-def search_control():
+def search_control(corner_temperature=None):
     """Control lines of the search at 27 C, 2.3 V and 10 uA, ending with the code nearest 1.2 V in
-    kept[1]."""
-    lines = _init_vectors() + _measure_code(first=True)
+    kept[1] and the last measured code in kept[3]. With corner_temperature each trial pauses for
+    the trim bench's check (_measure_code)."""
+    lines = [POWER_DOWN_OP] + _init_vectors() + _measure_code(True, corner_temperature)
     lines += ["let kept[4] = outputs[8]"]
     # each further code only if one is wanted, nested in the one before: the search ends there
     for _ in range(TRIALS - 1):
-        lines += ["if wanted gt 0", "let kept[3] = next"] + _measure_code(first=False)
+        lines += ["if wanted gt 0", "let kept[3] = next"] + _measure_code(False, corner_temperature)
     lines += ["end"] * (TRIALS - 1)
     lines += ["let chosen = best", "let search_open = wanted", "let kept[1] = chosen",
               "let vout_untrimmed_v = kept[4]",
@@ -396,13 +417,11 @@ def search_control():
 
 
 def check_control(corner_temperature):
-    """Control lines of the check: the chosen code's search transient repeated and run on through
-    the 27 C points, then the chosen code woken at 0 and 70 C, the pgood sag at the corner's
-    temperature, and the figures."""
+    """Control lines of the check after search_control(corner_temperature): the 27 C points, then
+    the chosen code woken at 0 and 70 C, the pgood sag at the corner's temperature, and the
+    figures."""
     points = len(CHECK_POINTS)
-    # the repeat's transient makes a new plot, where chosen is gone: kept[1] holds it
-    lines = ["let kept[0] = vrefs[kept[1]]", "let kept[3] = kept[1]"] + _measure_code(False, corner_temperature)
-    lines += ["let kept[2] = vrefs[kept[1]]"]
+    lines = ["let kept[0] = vrefs[8]"] + _check_at_trim_temp(corner_temperature)
     for block, temperature in enumerate(CHECK_TEMPS):
         if temperature == TRIM_TEMP:
             continue

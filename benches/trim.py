@@ -39,7 +39,7 @@ def bench():
     corner_temperature = round(env["temp"])
     if corner_temperature not in CHECK_TEMPS:
         raise BenchError(f"the corner's {env['temp']} C is none of the check's temperatures {CHECK_TEMPS}")
-    deck = (trim_bench(env) + ".control\n" + search_control() +
+    deck = (trim_bench(env) + ".control\n" + search_control(corner_temperature) +
             check_control(corner_temperature) + ".endc\n.end\n")
     text = run_ngspice(deck, "trim", env["folder"])
     values = printed_values(text, FIGURES)

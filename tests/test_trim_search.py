@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -20,8 +21,9 @@ needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngsp
 # vout times fb/output, fb being 0.9 V, so that each code's estimate is the table's (or, with
 # skew, off by a given amount), as the search's probes expect.
 
-def search_deck(outputs, skew=None):
+def search_deck(outputs, skew=None, control=None):
     skew = skew or [0.0] * 16
+    control = control or command.search_control()
     code = " + ".join(f"{2 ** bit}*(v(trim{bit}) > 0.6)" for bit in (3, 2, 1, 0))
     table = ", ".join(f"{index}, {value}" for index, value in enumerate(outputs))
     pins = "\n".join(f"vbit{bit} trim{bit} 0 PWL(0 {1.2 if bit == 3 else 0} 1 {1.2 if bit == 3 else 0})"
@@ -42,8 +44,12 @@ rout vref out 1k
 xdiv sense divider
 .ends reference
 xdut reference_out vout reference
+vsource src 0 PWL(0 2.3 1 2.3)
+rsource src 0 1k
+isetting 0 iset PWL(0 10u 1 10u)
+rsetting iset 0 1k
 .control
-{command.search_control()}.endc
+{control}.endc
 .end
 """
 
@@ -86,6 +92,31 @@ def test_search_measures_past_a_wrong_estimate(error, tmp_path):
     assert nearest(outputs) == 5 and nearest(estimates) != 5
     chosen, _ = run_search(outputs, tmp_path, skew)
     assert chosen == 5
+
+
+# CHECK RUNNING ON IN THE SEARCH'S TRANSIENT
+# At a 0 C corner the 27 C check has no sag, so the stand-in needs no pgood. The check's points
+# must read the chosen code's output, in the transient of its last trial where the search ended
+# on that code and in a new one where it did not.
+
+@needs_ngspice
+@pytest.mark.parametrize("outputs, skew, plots", [
+    ([1.2 + 0.017 * (code - 8) for code in range(16)], None, 1),                  # code 8, no trial
+    ([1.1 + 0.0137 * code for code in range(16)], None, 2),                       # trial 7 is chosen
+    ([1.196 + 0.017 * (code - 8) for code in range(16)],
+     [-0.015 if code == 9 else 0.0 for code in range(16)], 3),                   # 9 tried, 8 woken again
+])
+def test_check_runs_on_in_the_chosen_codes_transient(outputs, skew, plots, tmp_path):
+    control = (command.search_control(0) + "\n".join(command._check_at_trim_temp(0)) +
+               f"\nlet checked_low = vecmin(points[0,{len(command.CHECK_POINTS) - 1}])"
+               f"\nlet checked_high = vecmax(points[0,{len(command.CHECK_POINTS) - 1}])"
+               "\nprint checked_low checked_high\necho transients $curplot\n")
+    text = command.run_ngspice(search_deck(outputs, skew, control), "check", tmp_path)
+    assert command.searched_code(text) == nearest(outputs)
+    checked = command.printed_values(text, ["checked_low", "checked_high"])
+    assert checked["checked_low"] == pytest.approx(outputs[nearest(outputs)], abs=1e-4)
+    assert checked["checked_high"] == pytest.approx(outputs[nearest(outputs)], abs=1e-4)
+    assert re.search(rf"^transients tran{plots}\s*$", text, re.M)
 
 
 # SUPPLY STEPS
