@@ -90,16 +90,13 @@ def deck_head(env, title):
 # wakes at 0 and 70 C. At the corner's own temperature the input then sags through pgood's trips
 # and the rail is lost for pgood's delay.
 #
-# Where Newton and gmin stepping fail in power-down (an OP a sample or two), ngspice's default
-# fallback, a 10 us transient, left vin at 0.2 V whatever the .ic said, and the regulator then
-# woke on a rail still charging its storage capacitor (doc/failures.md). POWER_DOWN_OP makes that
-# fallback a 1 ms power-up from rest with the enables low, which charges the rail; source
-# stepping, which failed wherever gmin stepping did, is skipped. The first readings wait until
-# 1.2 ms. The input ramps between check levels and the
+# Where Newton fails in power-down, ngspice's fallback operating point leaves vin at 0.2 to 1.5 V
+# whatever the .ic says, and the regulator wakes on a rail that charges its storage capacitor for
+# 600 us; the output then steps by up to 22 mV near 0.9 ms (ss_cold sample 2), so the first
+# readings wait until 1.2 ms (doc/failures.md). The input ramps between check levels and the
 # load takes 20 us edges: against 1 us steps the output settles sooner after a fall and a run
 # takes 15% fewer time points. A step is at most MAX_STEP in the holds; at a wake-up or a change
 # of level the truncation error keeps it far shorter (doc/failures.md, trim bench CPU).
-POWER_DOWN_OP = "optran 1 1 0 2u 1m 10u"  # at 5 us steps the power-up stopped ('timestep too small')
 ENABLE_AT = 10e-6
 WAKE = 1190e-6         # from the enables to the first reading (note above)
 SEARCH_TIME = ENABLE_AT + WAKE  # a code's figure, the taps and vref: the last window of the wake-up
@@ -404,7 +401,7 @@ def search_control(corner_temperature=None):
     """Control lines of the search at 27 C, 2.3 V and 10 uA, ending with the code nearest 1.2 V in
     kept[1] and the last measured code in kept[3]. With corner_temperature each trial pauses for
     the trim bench's check (_measure_code)."""
-    lines = [POWER_DOWN_OP] + _init_vectors() + _measure_code(True, corner_temperature)
+    lines = _init_vectors() + _measure_code(True, corner_temperature)
     lines += ["let kept[4] = outputs[8]"]
     # each further code only if one is wanted, nested in the one before: the search ends there
     for _ in range(TRIALS - 1):
