@@ -4,13 +4,14 @@ from pathlib import Path
 
 import numpy as np
 
-from perlow_command import ROOT, STORAGE_TAU, chosen_code, deck_head, environment, held_code, main, report, run_ngspice
+from perlow_command import (ROOT, STORAGE_TAU, chosen_code, deck_head, environment, held_code, main, printed_values,
+                            report, run_ngspice)
 from measure import MeasureError, average, crossing, crossings, peak, read_wrdata, settle_time
 
 # BURST TIMING
 # rail up, enable, wake, 10 uA, a step to 20 uA and back, a 60 us source dropout, the rail lost
 # and back with enable high, enable low, a second wake-up, a slow sag through pgood's falling
-# trip, enable low, rail down
+# trip, enable low, rail down; the large-signal events follow in the same run
 RAIL_UP = 20e-6
 ENABLE = 300e-6
 STEP_UP = 1.2e-3
@@ -24,7 +25,31 @@ ENABLE_AGAIN = 3.4e-3
 SAG = 3.9e-3           # after the second rise of ready (3.83 ms at ss_cold)
 ENABLE_END = 5.3e-3
 RAIL_DOWN = 5.4e-3
-STOP = 5.7e-3
+BURST_STOP = 5.7e-3
+
+# EVENTS TIMING
+# The events start where the burst ends, with the rail and the macro off, so they need no operating
+# point of their own: the whole run starts from rest (uic). The rail returns at 3.0 V, en rises
+# after a power-down hold, and the first input fall comes about 0.6 ms after pass_en. Each
+# excursion is judged against the mean over the 50 us before its event.
+EVENTS_RAIL = BURST_STOP
+EVENTS_ENABLE = EVENTS_RAIL + 500e-6
+FALL_10 = EVENTS_ENABLE + 800e-6
+RISE_20 = FALL_10 + 0.7e-3
+LOAD_UP = FALL_10 + 0.75e-3
+FALL_20 = FALL_10 + 1.4e-3
+BACK_TO_VDD = FALL_10 + 2.1e-3
+RELEASE = FALL_10 + 2.8e-3
+FALL_1 = FALL_10 + 3.2e-3
+LINE_BURST = FALL_10 + 4.0e-3
+RAIL_SAG = FALL_10 + 4.8e-3
+SAG_BURST = FALL_10 + 5.6e-3
+STOP = FALL_10 + 6.4e-3
+BEFORE = 50e-6
+EVENT_FIGURES = ["fall_dip10_mv", "fall_dip20_mv", "fall_dip_mv", "release_rise_mv", "vout_line_peak_v",
+                 "vout_line_min_v"]
+MAX_STEP = 3e-6        # edges and excursions are held far shorter by the truncation error
+CLOCK_PERIOD = 1 / 32768
 
 # PGOOD SAG
 # pgood's falling trip is read as vout where pgood falls on a slow sag at 10 uA, as in the pgood
@@ -79,23 +104,62 @@ def sag_points(vdd):
     return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
 
 
+def source_points(vdd):
+    """PWL of the source: the burst, then the events at 3.0 V."""
+    burst = (f"0 0 {RAIL_UP} 0 {RAIL_UP + 10e-6} {{vdd}} {DROPOUT} {{vdd}} {DROPOUT + 1e-6} 0 "
+             f"{DROPOUT_END} 0 {DROPOUT_END + 1e-6} {{vdd}} {RAIL_LOST} {{vdd}} {RAIL_LOST + 1e-6} 0 "
+             f"{RAIL_BACK} 0 {RAIL_BACK + 10e-6} {{vdd}} {sag_points(vdd)} {RAIL_DOWN + 1e-6:.6g} 0")
+    # 3.0 V to 1.6 V at 10 uA and at 20 uA, back to the corner's supply for the load release, to
+    # 1.6 V at 1 uA, a burst to 3.0 V, a sag to 1.15 V and a burst from there
+    levels = [(FALL_10, 1.6), (RISE_20, 3.0), (FALL_20, 1.6), (BACK_TO_VDD, "{vdd}"), (FALL_1, 1.6),
+              (LINE_BURST, 3.0), (RAIL_SAG, 1.15), (SAG_BURST, 3.0)]
+    points = [f"{EVENTS_RAIL:.6g} 0", f"{EVENTS_RAIL + 1e-6:.6g} 3.0"]
+    previous = 3.0
+    for time, level in levels:
+        points += [f"{time:.6g} {previous}", f"{time + 1e-6:.6g} {level}"]
+        previous = level
+    return f"PWL({burst} " + " ".join(points) + ")"
+
+
+def event_lines():
+    """Control lines that read the events' figures."""
+
+    def settled(name, start):
+        return f"meas tran {name} avg v(vout) from={start - BEFORE:.6g} to={start:.6g}"
+
+    def extreme(name, kind, start, end):
+        return f"meas tran {name} {kind} v(vout) from={start:.6g} to={end:.6g}"
+
+    return "\n".join([
+        settled("before10", FALL_10), extreme("low10", "min", FALL_10, RISE_20),
+        settled("before20", FALL_20), extreme("low20", "min", FALL_20, BACK_TO_VDD),
+        settled("before_release", RELEASE), extreme("high_release", "max", RELEASE, FALL_1),
+        extreme("burst_peak", "max", LINE_BURST, RAIL_SAG), extreme("burst_low", "min", LINE_BURST, RAIL_SAG),
+        extreme("sag_peak", "max", SAG_BURST, STOP), extreme("sag_low", "min", SAG_BURST, STOP),
+        "let dips[0] = (before10 - low10)*1e3", "let dips[1] = (before20 - low20)*1e3",
+        "let peaks[0] = burst_peak", "let peaks[1] = sag_peak",
+        "let lows[0] = burst_low", "let lows[1] = sag_low",
+        "let fall_dip10_mv = dips[0]", "let fall_dip20_mv = dips[1]", "let fall_dip_mv = vecmax(dips)",
+        "let release_rise_mv = (high_release - before_release)*1e3",
+        "let vout_line_peak_v = vecmax(peaks)", "let vout_line_min_v = vecmin(lows)",
+        "print " + " ".join(EVENT_FIGURES)])
+
+
 def burst_deck(env, code):
     level = "{vlogic}"
-    period = 1 / 32768
-    rail = (f"PWL(0 0 {RAIL_UP} 0 {RAIL_UP + 10e-6} {{vdd}} {DROPOUT} {{vdd}} {DROPOUT + 1e-6} 0 "
-            f"{DROPOUT_END} 0 {DROPOUT_END + 1e-6} {{vdd}} {RAIL_LOST} {{vdd}} {RAIL_LOST + 1e-6} 0 "
-            f"{RAIL_BACK} 0 {RAIL_BACK + 10e-6} {{vdd}} {sag_points(env['vdd'])} {RAIL_DOWN + 1e-6:.6g} 0)")
     enable = (f"PWL(0 0 {ENABLE} 0 {ENABLE + 20e-9} {level} {ENABLE_LOW} {level} {ENABLE_LOW + 20e-9} 0 "
-              f"{ENABLE_AGAIN} 0 {ENABLE_AGAIN + 20e-9} {level} {ENABLE_END:.6g} {level} {ENABLE_END + 20e-9:.6g} 0)")
-    load = (f"PWL(0 10u {STEP_UP} 10u {STEP_UP + 10e-6} 20u {STEP_DOWN} 20u {STEP_DOWN + 10e-6} 10u)")
-    return deck_head(env, "Perlow whole circuit with its sequencer through one burst") + f"""
+              f"{ENABLE_AGAIN} 0 {ENABLE_AGAIN + 20e-9} {level} {ENABLE_END:.6g} {level} {ENABLE_END + 20e-9:.6g} 0 "
+              f"{EVENTS_ENABLE:.6g} 0 {EVENTS_ENABLE + 20e-9:.6g} {level})")
+    load = (f"PWL(0 10u {STEP_UP} 10u {STEP_UP + 10e-6} 20u {STEP_DOWN} 20u {STEP_DOWN + 10e-6} 10u "
+            f"{LOAD_UP:.6g} 10u {LOAD_UP + 10e-6:.6g} 20u {RELEASE:.6g} 20u {RELEASE + 10e-6:.6g} 1u)")
+    return deck_head(env, "Perlow whole circuit with its sequencer through one burst and the large-signal events") + f"""
 {cosim_block()}
 
 * SUPPLY, CLOCK AND LOGIC
-vsource src 0 {rail}
+vsource src 0 {source_points(env["vdd"])}
 xsupply src vin 0 bench_supply
 vlogic vlogic 0 {level}
-vclock clock_source 0 PULSE(0 {level} {period / 2} 100n 100n {period / 2 - 100e-9} {period})
+vclock clock_source 0 PULSE(0 {level} {CLOCK_PERIOD / 2} 100n 100n {CLOCK_PERIOD / 2 - 100e-9} {CLOCK_PERIOD})
 rclock clock_source clk 1k
 vreset reset_source 0 PWL(0 0 5u 0 5.1u {level})
 xdreset reset_source rst_n vlogic 0 bench_drive
@@ -112,20 +176,37 @@ xload vout_load 0 iset bench_load
 xreadyload ready ready_buffered vlogic 0 bench_drive
 
 .control
+let dips = vector(2)
+let peaks = vector(2)
+let lows = vector(2)
 save v(vin) v(vout) v(en) v(ref_en) v(pass_en) v(ready) v(pgood) i(vload) v(xdut.fb) v(xdut.vref)
-tran 0.5u {STOP:.6g} uic
+tran 0.5u {STOP:.6g} 0 {MAX_STEP:.3g} uic
 let iout = i(vload)
-wrdata burst.txt v(vin) v(vout) v(en) v(ref_en) v(pass_en) v(ready) v(pgood) iout
+wrdata record.txt v(vin) v(vout) v(en) v(ref_en) v(pass_en) v(ready) v(pgood) iout
 wrdata comparator.txt v(xdut.fb) v(xdut.vref)
+{event_lines()}
 .endc
 .end
 """
 
 
+def keep_burst(record, burst):
+    """The burst's rows of a wrdata record, up to BURST_STOP, written as its own file."""
+    rows = []
+    for line in record.read_text().splitlines():
+        fields = line.split()
+        if fields and float(fields[0]) > BURST_STOP * (1 + 1e-9):
+            break
+        rows.append(line)
+    burst.write_text("\n".join(rows) + "\n")
+
+
 def bench():
     env = environment()
     code = chosen_code(env)
-    run_ngspice(burst_deck(env, code), "burst", env["folder"])
+    text = run_ngspice(burst_deck(env, code), "burst", env["folder"])
+    report(printed_values(text, EVENT_FIGURES))
+    keep_burst(env["folder"] / "record.txt", env["folder"] / "burst.txt")
     data = read_wrdata(env["folder"] / "burst.txt", SIGNALS)
     time, vout = data["time"], data["vout"]
     half = env["vlogic"] / 2

@@ -24,7 +24,7 @@ BENCHES = [
     ("line", "blocks", "line regulation (pass, loop, reference)", ["dv_mv"]),
     ("loadstep", "blocks", "load step (pass, loop)", ["undershoot_mv", "vout_min_v"]),
     ("modes", "modes", "mode changes (pass gate holds, shifters, pgood)", ["vout_peak_v", "vout_min_v"]),
-    ("events", "events", "input bursts and falls, load release (boost, feedforward, clamp)",
+    ("top", "events", "input bursts and falls, load release (boost, feedforward, clamp)",
      ["fall_dip_mv", "release_rise_mv", "vout_line_peak_v", "vout_line_min_v"]),
 ]
 # each run's --at setting; the longest run goes last

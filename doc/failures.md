@@ -595,3 +595,13 @@ trimmed output 1.1276 to 1.1599 V, and its rising trip 2.41 to 4.59% under that 
 delay 3.2 to 4.5 us. Every sample holds the rows, but the falling trips' mean less three standard
 deviations is 1.1162 V, under the 1.12 V window: the trip's spread over draws is LR-2's (RP-1),
 for the power-good work to narrow. The other corners had no fresh draw.
+
+## Digital clock into the co-simulation
+With the events merged into the whole-circuit bench and its steps raised to 3 us, the clock's
+edges were still analog breakpoints, and we tried the clock as an XSPICE d_source straight into
+the sequencer, which took the burst's time points from 22955 to 7565 at tt. At ss_cold the run
+failed with 'time reversal' in the Icarus shim at 6.393 ms: a clock event had advanced the
+Verilog to its time, and ngspice then rejected the step and retried 2 us earlier, which the
+co-simulation cannot follow (its 10 ns output delay covers only the landing past an output
+event). Fix: the clock stays the 100 ns-edged source through its bridge, with which the merged
+run passed at tt and ss_cold; its edges cost the events part about 11000 time points at tt.
