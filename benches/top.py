@@ -1,3 +1,4 @@
+import math
 import shutil
 import tempfile
 from pathlib import Path
@@ -50,6 +51,11 @@ EVENT_FIGURES = ["fall_dip10_mv", "fall_dip20_mv", "fall_dip_mv", "release_rise_
                  "vout_line_min_v"]
 MAX_STEP = 3e-6        # edges and excursions are held far shorter by the truncation error
 CLOCK_PERIOD = 1 / 32768
+CLOCK_EDGE = 100e-9
+# The clock stops low once the events' wake-up is through: every edge is a breakpoint, and the
+# events need the enables held, not the sequencer. The bench fails unless pass_en and ready are
+# high there.
+CLOCK_STOP = FALL_10 - 200e-6
 
 # PGOOD SAG
 # pgood's falling trip is read as vout where pgood falls on a slow sag at 10 uA, as in the pgood
@@ -121,6 +127,13 @@ def source_points(vdd):
     return f"PWL({burst} " + " ".join(points) + ")"
 
 
+def clock_source(level):
+    """The 32 kHz clock as a PULSE whose last pulse ends after CLOCK_STOP; it then stays low."""
+    pulses = math.ceil((CLOCK_STOP - CLOCK_PERIOD / 2) / CLOCK_PERIOD)
+    return (f"PULSE(0 {level} {CLOCK_PERIOD / 2} {CLOCK_EDGE} {CLOCK_EDGE} {CLOCK_PERIOD / 2 - CLOCK_EDGE} "
+            f"{CLOCK_PERIOD} {pulses})")
+
+
 def event_lines():
     """Control lines that read the events' figures."""
 
@@ -159,7 +172,7 @@ def burst_deck(env, code):
 vsource src 0 {source_points(env["vdd"])}
 xsupply src vin 0 bench_supply
 vlogic vlogic 0 {level}
-vclock clock_source 0 PULSE(0 {level} {CLOCK_PERIOD / 2} 100n 100n {CLOCK_PERIOD / 2 - 100e-9} {CLOCK_PERIOD})
+vclock clock_source 0 {clock_source(level)}
 rclock clock_source clk 1k
 vreset reset_source 0 PWL(0 0 5u 0 5.1u {level})
 xdreset reset_source rst_n vlogic 0 bench_drive
@@ -205,7 +218,13 @@ def bench():
     env = environment()
     code = chosen_code(env)
     text = run_ngspice(burst_deck(env, code), "burst", env["folder"])
-    report(printed_values(text, EVENT_FIGURES))
+    events = printed_values(text, EVENT_FIGURES)
+    record = read_wrdata(env["folder"] / "record.txt", SIGNALS)
+    for signal in ("pass_en", "ready"):
+        level = float(np.interp(CLOCK_STOP, record["time"], record[signal]))
+        if level < env["vlogic"] / 2:
+            raise MeasureError(f"{signal} was {level:.3g} V where the clock stops, before the events")
+    report(events)
     keep_burst(env["folder"] / "record.txt", env["folder"] / "burst.txt")
     data = read_wrdata(env["folder"] / "burst.txt", SIGNALS)
     time, vout = data["time"], data["vout"]

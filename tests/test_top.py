@@ -37,3 +37,15 @@ def test_burst_rows_are_kept(tmp_path):
     top.keep_burst(record, tmp_path / "burst.txt")
     kept = (tmp_path / "burst.txt").read_text().split("\n")[:-1]
     assert kept == rows[:3]
+
+
+def test_clock_runs_at_32k_until_the_events_then_holds_low():
+    fields = top.clock_source("{vlogic}").removeprefix("PULSE(").rstrip(")").split()
+    low, high = fields[:2]
+    delay, rise, fall, width, period, pulses = (float(field) for field in fields[2:])
+    assert (low, high) == ("0", "{vlogic}")
+    assert period == pytest.approx(1 / 32768) and delay == pytest.approx(period / 2)
+    assert rise == fall == top.CLOCK_EDGE and width + rise == pytest.approx(period / 2)
+    last_fall = delay + (pulses - 1) * period + rise + width + fall
+    assert top.CLOCK_STOP <= last_fall < top.CLOCK_STOP + period
+    assert top.EVENTS_ENABLE < top.CLOCK_STOP < top.FALL_10
