@@ -7,6 +7,9 @@ from settled import prepare, require_transient_op
 
 GAINS_END = "* CAPACITORS TO VOUT"   # blocks.sp's analyses from here on do not bear on the centre
 GAINS = ["vref_v", "iota0_a", "iblocks_a", "ipass_a", "gm_s", "gout_s"]
+# blocks.sp's 2 ms point serves cgate_pass_f alone, which this bench does not read: gout_s
+# comes from the same ac at 0.5 ms
+LONG_POINT = "optran 0 0 0 2u 2m 0\n"
 VOUT_HELD = 1.2                      # blocks.sp's vvout
 
 # The pass device bears on the centre only through vsg at the load, which the error amplifier's
@@ -20,7 +23,7 @@ PASS_LAW = {"is_p": 10e-6, "n_p": 1.4, "lambda": 0.02}
 
 def gains(env):
     """The open loop's operating point and the error amplifier's gains, blocks.sp's first analyses."""
-    log = run_ngspice(settled_deck("blocks", env, stop=GAINS_END), "gains", env["folder"])
+    log = run_ngspice(settled_deck("blocks", env, [(LONG_POINT, "")], stop=GAINS_END), "gains", env["folder"])
     require_transient_op(log)
     return printed_values(log, GAINS)
 

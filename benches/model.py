@@ -46,6 +46,14 @@ TEMP_STEP = 5                  # blocks.sp's reference is taken this far either 
 SWEEP_NAMES = ["vin", "vout", "gate", "fb", "vref", "bias_ok", "pgood_hv",
                "i_core", "i_pass_block", "i_vout", "i_source", "i_gate"]
 
+# Operating points of the block decks: transients from rest at steps of up to 2 us. These decks
+# drive the gate and vout from sources, so no loop rings, and draw no mismatch. At 0.5 us the
+# power-down point of sweeps.sp alone took 67 s and a 2 ms point of blocks.sp 29 s, at 2 us 10 and
+# 13 s (hand runs at tt), and every parameter stayed within 1% of the CI run of 14dcc64 at the
+# three corners (p_lambda moved most, 0.8% at ff_hot). The power-down point keeps its 2 ms: its
+# nodes drift by leakage, and at 0.5 ms vref stood 11 mV higher. blocks.sp sets its own lengths.
+OPTRAN = "optran 0 0 0 2u 2m 0"
+
 
 def settled_deck(name, env, substitutions=(), stop=None):
     """A block deck for this run, its operating point the transient one from rest; with stop, its
@@ -58,11 +66,13 @@ def settled_deck(name, env, substitutions=(), stop=None):
         text += ".endc\n.end\n"
     text = prepare(text, env)
     for key, value in substitutions:
+        if key not in text:
+            raise BenchError(f"{name}.sp has no {key.strip()!r}")
         text = text.replace(key, value)
     left = re.search(r"@\w+@", text)
     if left:
         raise BenchError(f"{name}.sp: the placeholder {left.group(0)} is left")
-    return with_transient_op(text)
+    return with_transient_op(text, OPTRAN)
 
 
 # BLOCK SIMULATIONS

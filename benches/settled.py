@@ -18,8 +18,8 @@ from perlow_command import BenchError, ROOT, drawn, environment, main, run_ngspi
 # bench at 1 uA, 1.5 and 3 ms at tt, 2 and 3 ms at ss_cold sample 1 (development runs of a2eb774);
 # 1 ms left vup unsettled and vout 8 mV high at tt.
 #
-# Its steps: the loop, noise and vref decks take steps of up to 1 us, and OPTRAN, which the
-# events and model benches import, keeps 0.5 us. ngspice makes the first step from rest a
+# Its steps: the loop and noise decks take steps of up to 1 us (vref.sp sets its own), and
+# OPTRAN, which the events bench imports, keeps 0.5 us. ngspice makes the first step from rest a
 # hundredth of the maximum step, and where Newton fails at that point every shorter retry fails
 # too ('timestep too small' at vin). Which mismatch draws fail is erratic, and longer steps fail
 # more of them: the loop deck's transient from rest at tt and 1 uA, run by hand, failed for 7 of

@@ -2,8 +2,8 @@ Perlow model parameters: small-signal figures of the core and the pass block
 .include circuits/perlow_core.spice
 .include benches/fixture.inc
 .option klu
-* benches/model.py puts a transient operating point from rest (settled.py's optran) before the
-* analyses. The loop is open: fb is vref plus verr, the gate is held vsg under vin (so that it
+* Every operating point is a transient from rest (ngspice's optran), its length set in the
+* control block. The loop is open: fb is vref plus verr, the gate is held vsg under vin (so that it
 * follows vin), and vout is held. vscore and vspass split the gate's current into the core's
 * (error amplifier, Miller capacitor) and the pass block's (boost, feedforward, holds and the
 * pass device's own gate).
@@ -31,9 +31,11 @@ xc3 gate 0 cparasitic c=10f
 
 .control
 * OPERATING POINT AND GAINS
-* Every analysis here begins with a 2 ms transient for its operating point, so the first ac
-* keeps its own (plot op1) and no op is run for it.
+* Every analysis here begins with a transient from rest for its operating point, so the first ac
+* keeps its own (plot op1) and no op is run for it. Their figures settle within 0.3 ms at every
+* corner, and a 6 ms transient moved none of them by over 0.06% at tt.
 option keepopinfo
+optran 0 0 0 2u 0.5m 0
 
 * the error amplifier's transconductance (verr), then its output conductance and the gate's
 * capacitances (the gate moved against vin and vout)
@@ -47,6 +49,8 @@ let ipass_a = op1.i(vvout)
 print vref_v iota0_a iblocks_a ipass_a gm_s
 alter verr ac = 0
 alter vgate ac = 1
+* the feedforward's vup creeps for 2 ms and sets cgate_pass_f, 0.9% high at 0.5 ms
+optran 0 0 0 2u 2m 0
 ac lin 1 1k 1k
 * the gate's ac is -1 against vin, so vsg's is +1; currents into the core and pass block are
 * counted positive into their gate pins
@@ -57,6 +61,7 @@ print gout_s cgate_core_f cgate_pass_f
 
 * CAPACITORS TO VOUT AND THE REFERENCE'S SLOPE
 * benches/centre.py runs this deck only up to here, for the figures above
+optran 0 0 0 2u 0.5m 0
 alter vgate ac = 0
 alter vvout ac = 1
 ac lin 1 1k 1k

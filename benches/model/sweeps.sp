@@ -2,8 +2,8 @@ Perlow model parameters: large-signal sweeps of the core, pass block and compara
 .include circuits/perlow_core.spice
 .include benches/fixture.inc
 .option klu
-* One transient from power-down (its operating point is settled.py's transient operating point
-* from rest, benches/model.py), in phases that benches/model.py reads by time:
+* One transient from power-down (its operating point is the transient operating point from rest
+* of benches/model.py), in phases that benches/model.py reads by time:
 *   0 to 0.4 ms    ref_en rises at 20 us: the bias-good delay; the power-down current before it
 *   0.4 to 1.6 ms  fb swept from 2% above vref to 15% under it and back: pgood's two trips
 *   1.7 to 2.3 ms  fb swept 0.3 V either side of vref: the error amplifier's limits and the boost
@@ -41,6 +41,7 @@ xc3 gate 0 cparasitic c=10f
 
 .control
 save v(vin) v(vout) v(gate) v(fb) v(vref) v(bias_ok) v(pgood_hv) i(vscore) i(vspass) i(vvout) i(vsource) i(vgate)
+* the boost's fits need steps of 0.5 us: at 1 us its edges moved by 3%
 tran 1u 3.6m 0 0.5u
 set wr_singlescale
 wrdata sweeps.txt v(vin) v(vout) v(gate) v(fb) v(vref) v(bias_ok) v(pgood_hv) i(vscore) i(vspass) i(vvout) i(vsource) i(vgate)
