@@ -23,8 +23,10 @@ xpass vin 0 gate vout vref vref 0 ref_en_hv nbias pbias bias_ok perlow_pass
 xpg vref vref nbias pbias 0 bias_ok pgood_hv vin 0 perlow_pgood
 
 .control
-* vref settles within 0.5 ms of the rail at every corner; its operating point is the 1 ms point
-optran 0 0 0 1u 1m 0
+* Each point is the end of 1 ms from rest. At tt a 3 ms transient moved vref by 0.8 uV at 0, 27
+* and 70 C alike, and 0.5 ms left it 0.1 mV high. Steps of 2 us gave the figures of 1 us steps
+* within 1e-5 in a fifth less time (hand runs on f0b6487).
+optran 0 0 0 2u 1m 0
 let vrefs = vector(9)
 let index = 0
 foreach celsius 0 10 20 27 35 45 55 62 70
