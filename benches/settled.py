@@ -13,10 +13,10 @@ from perlow_command import BenchError, ROOT, drawn, environment, main, run_ngspi
 # enables high as in the product's 'rail ramp with enable high' case, whose last point becomes
 # the operating point.
 #
-# Its length: the feedforward's sensing nodes are left behind by the rail's rise and return in
-# about 400 us (perlow_pass). From 2 ms on, the figures moved by under 0.2 mV and 0.01 deg: loop
-# bench at 1 uA, 1.5 and 3 ms at tt, 2 and 3 ms at ss_cold sample 1 (development runs of a2eb774);
-# 1 ms left vup unsettled and vout 8 mV high at tt.
+# Its length: the feedforward's sensing nodes are left behind by the rail's rise (perlow_pass).
+# In the loop deck's transient from rest at 1 uA, nominal draw, vout, the boost's diodes, the
+# clamp and vup stayed within 0.03 mV of their 3 ms values from 1.25 ms on at tt, ss_cold and
+# ff_hot (hand runs on f0b6487).
 #
 # Its steps: the loop and noise decks take steps of up to 1 us (vref.sp sets its own), and
 # OPTRAN, which the events bench imports, keeps 0.5 us. ngspice makes the first step from rest a
@@ -27,7 +27,7 @@ from perlow_command import BenchError, ROOT, drawn, environment, main, run_ngspi
 # 12 loop runs at tt failed as well (mismatch samples 1 and 2 at 1 uA, sample 1 at 20 uA); at
 # 1 us every run of the rows passes.
 OPTRAN = "optran 0 0 0 0.5u 2m 0"
-BENCH_OPTRAN = "optran 0 0 0 1u 2m 0"
+BENCH_OPTRAN = "optran 0 0 0 1u 1.25m 0"
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b", re.I | re.M | re.S)
 
 
