@@ -18,15 +18,13 @@ from perlow_command import BenchError, ROOT, drawn, environment, main, run_ngspi
 # clamp and vup stayed within 0.03 mV of their 3 ms values from 1.25 ms on at tt, ss_cold and
 # ff_hot (hand runs on f0b6487).
 #
-# Its steps: the loop and noise decks take steps of up to 1 us (vref.sp sets its own), and
-# OPTRAN, which the events bench imports, keeps 0.5 us. ngspice makes the first step from rest a
-# hundredth of the maximum step, and where Newton fails at that point every shorter retry fails
-# too ('timestep too small' at vin). Which mismatch draws fail is erratic, and longer steps fail
+# Its steps: the loop and noise decks take steps of up to 1 us (vref.sp sets its own). ngspice
+# makes the first step from rest a hundredth of the maximum step, and where Newton fails at that
+# point every shorter retry fails too ('timestep too small' at vin). Which mismatch draws fail is erratic, and longer steps fail
 # more of them: the loop deck's transient from rest at tt and 1 uA, run by hand, failed for 7 of
 # seeds 6 to 125 at 0.5 us, 10 of them at 1 us and 10 of seeds 6 to 45 at 3 us. At 3 us 3 of the
 # 12 loop runs at tt failed as well (mismatch samples 1 and 2 at 1 uA, sample 1 at 20 uA); at
 # 1 us every run of the rows passes.
-OPTRAN = "optran 0 0 0 0.5u 2m 0"
 BENCH_OPTRAN = "optran 0 0 0 1u 1.25m 0"
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b", re.I | re.M | re.S)
 
@@ -45,7 +43,7 @@ def prepare(text, env):
     return title + "\n" + head + rest
 
 
-def with_transient_op(text, optran=OPTRAN):
+def with_transient_op(text, optran):
     """The deck with ngspice's transient operating point set first in its .control block."""
     return re.sub(r"^\.control\b", f".control\n{optran}", text, count=1, flags=re.I | re.M)
 
