@@ -51,46 +51,43 @@ as soon as pgood falls and raises it again after three good samples.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit 9f951db on this machine
-(8 cores, 28.8 minutes and 208.8 core-minutes of CPU, nothing beside it), with the corners tt
-(1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C). That run ended SIGNOFF FAIL on
-the new row trim_points_settled (ss_cold sample 8), which then went on the pending list; the
-clean-clone run of 14dcc64, which changes only that list, gave the same figures in 30.3 minutes
-and 212.7 core-minutes, the core's configuration included, and the verdicts: SIGNOFF OPEN for
-signoff/perlow.toml (every failure on the pending list) and SIGNOFF PASS for
-signoff/perlow_core.toml. The core (reference, diode, OTA and Miller capacitor) is its extracted
-layout; the other blocks are schematics with estimated wire loads. The worst value over the
-corners, and samples where a row has them, is given. doc/datasheet.md has every row at every
-corner. CI's CPU time is over the 120 core-minutes it must hold to, and about seven times the
-specification's aim of 30 minutes on two cores (signoff/pending, ci_time).
+Every figure below comes from one clean-clone run of `.ci/run` at commit 97c6a56 on this machine,
+held to two cores by `taskset -c 0,1` with nothing beside it (91.3 minutes, 178.9 core-minutes
+of CPU), with the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C). Its
+verdicts: SIGNOFF OPEN for signoff/perlow.toml (every failure on the pending list) and SIGNOFF
+PASS for signoff/perlow_core.toml. The core (reference, diode, OTA and Miller capacitor) is its
+extracted layout; the other blocks are schematics with estimated wire loads. The worst value
+over the corners, and samples where a row has them, is given. doc/datasheet.md has every row at
+every corner. CI's CPU time is over the 120 core-minutes it must hold to, and its 91 minutes on
+two cores are three times the specification's aim of 30 (signoff/pending, ci_time).
 
 | row | limit | result |
 |---|---|---|
 | quiescent current, 10 uA, 1.8 V | at most 400 nA | 355.9 nA (tt) |
 | output after trim, 0-70 C, 1.6-3.0 V, 1-20 uA, 10 samples a corner | 1.12 to 1.28 V | 1.1844 to 1.2155 V |
-| trim code at an end, sample kept (DR-4, DR-7) | none, at most 0.5 mV | none of 30; 0 mV |
+| trim code at an end, sample kept (DR-4, DR-7) | none, at most 0.5 mV | none of 30; 0.33 mV (ss_cold sample 7) |
 | trim points and searched codes settled: movement over their last 100 us | at most 0.5 mV | 0.868 mV (ss_cold sample 8), missed, pending; 0.046 mV |
 | line regulation, 1.6 to 3.0 V, 10 uA | at most 60 mV | 8.55 mV (ff_hot) |
 | load step 1 to 5 uA (10 us edge), undershoot | at most 300 mV | 58.0 mV (ff_hot) |
 | phase margin at 1 and 20 uA | at least 45 deg | 63.8 deg (ff_hot, 1 uA) |
 | phase margin at 1 uA over 5 mismatch samples (tt, ss_cold) | at least 45 deg | 71.1 deg (tt) |
-| wake-up to within 2% | at most 500 us | 289.1 us (ss_cold); 244.1 at tt, 231.4 at ff_hot |
+| wake-up to within 2% | at most 500 us | 289.2 us (ss_cold); 244.1 at tt, 231.3 at ff_hot |
 | power-down current | at most 20 nA | 2.30 nA (ff_hot; 1.03 nA from rest, see below) |
 | reference current after start-up | at least 1 nA | 16.5 nA (ss_cold) |
 | reference slope, 0 to 70 C | at most 200 ppm/K | 53.1 ppm/K (ss_cold) |
 | OTA transconductance | 0.15 to 0.5 uS | 0.210 to 0.369 uS |
 | mode changes, highest vout | at most 1.32 V | 1.2725 V (ss_cold) |
-| input falling 3.0 to 1.6 V, dip | at most 60 mV | 54.1 mV (ss_cold) |
+| input falling 3.0 to 1.6 V, dip | at most 60 mV | 54.2 mV (ss_cold) |
 | load released 20 to 1 uA, rise | at most 60 mV | 65.5 mV (ss_cold), missed, pending |
-| burst to 3.0 V from 1.6 V or 1.15 V at 1 uA, peak | at most 1.28 V | 1.2976 V (ss_cold), missed, pending |
-| lowest vout after such a burst | at least 1.12 V | 1.1450 V (ss_cold) |
-| pgood's falling trip at the sample's own lowest trimmed output / its rising trip under that output, 10 samples a corner | at least 1.12 V / at least 0.5% | 1.1263 V (ff_hot sample 6) / 0.96% (tt); none at ss_cold sample 5, pending |
-| vout whenever ready is high, less pgood's delay measured in the same burst (4.9 to 7.6 us) | at least 1.12 V | 1.1307 V (ff_hot) |
+| burst to 3.0 V from 1.6 V or 1.15 V at 1 uA, peak | at most 1.28 V | 1.2977 V (ss_cold), missed, pending |
+| lowest vout after such a burst | at least 1.12 V | 1.1443 V (tt) |
+| pgood's falling trip at the sample's own lowest trimmed output / its rising trip under that output, 10 samples a corner | at least 1.12 V / at least 0.5% | 1.1244 V (ff_hot sample 6) / 0.43% (ss_cold sample 5), missed, pending |
+| vout whenever ready is high, less pgood's delay measured in the same burst (5.0 to 7.6 us) | at least 1.12 V | 1.1309 V (ff_hot) |
 | vout at each rise of ready | at least 1.12 V | 1.1943 V (tt) |
 | boost idle while regulating, nominal and 5 samples (tt, ss_cold) | diode Vsg at most 200 mV | 59.2 mV; 85.8 mV (ss_cold) |
 | output noise, 10 Hz to 100 kHz (stretch) | at most 300 uVrms | 428.8 uVrms (ff_hot), missed, printed |
 | dropout at 20 uA (stretch) | at most 250 mV | 97.6 mV (ss_cold) |
-| model against transistors, 1 to 5 uA step undershoot | within 20% | 9.1% (tt), 5.4% (ss_cold), 13.1% (ff_hot) |
+| model against transistors, 1 to 5 uA step undershoot | within 20% | 9.1% (tt), 5.3% (ss_cold), 13.1% (ff_hot) |
 | model's output at code 8, no mismatch (project row, bench centre) | 1.12 to 1.28 V | 1.1553 V (ff_hot) to 1.2544 V (ss_cold) |
 | sequencer bench in Icarus, failed checks | 0 | 0 of 64 checks |
 | sequencer reset test, unknown outputs | 0 | 0 in 10059 samples |
@@ -103,8 +100,8 @@ specification's aim of 30 minutes on two cores (signoff/pending, ci_time).
 
 The wake-up's parts in the same run (top bench): en through the synchroniser 81.5 us, the
 reference count 122.1 us, the gate's slew from vin to conduction 12.5 / 27.8 / 4.1 us and the
-output's slew to 98% 28.0 / 57.7 / 10.3 us at tt / ss_cold / ff_hot; the rest of the settling
-0 / 0 / 13.3 us. The synchroniser and the count are the sequencer's and the same at every
+output's slew to 98% 28.0 / 57.8 / 10.3 us at tt / ss_cold / ff_hot; the rest of the settling
+0 / 0 / 13.2 us. The synchroniser and the count are the sequencer's and the same at every
 corner; the margin to 500 us lies in them.
 
 The power-down current depends on the path by which the bench's first operating point was
@@ -137,12 +134,15 @@ crossings`) are of 9eabd9e. The transient benches start in power-down, and signo
 their first operating point converged only through ngspice's transient fallback; every figure is
 taken after the enables rise and the circuit settles.
 
-CI's time went up, not down (doc/failures.md, CI time). The whole-circuit bench now takes a
-third of its CPU, the mode cases and the short benches about half and a third, and the two
-circuit faults run short benches, but the trim bench, which now reads every point settled and
-runs pgood's sag, took 7573 s for its 30 runs, 252 s a run against about 145 before. CI stands at
-208.8 to 212.7 core-minutes against at most 120, about 104 minutes on two cores (not measured under
-taskset) against under 75, and about seven times the specification's aim of 30 minutes.
+CI's time came down by a sixth, not to its budget (doc/failures.md, CI time, second pass). The
+trim bench's 27 C check now runs on in the chosen code's own search transient and pgood's sag is
+faster; the large-signal events run in the whole-circuit bench's transient, whose clock stops
+once their wake-up is through; the model, loop, noise and vref benches take shorter transient
+operating points. In the run above the trim bench's 30 runs still took 115 of the 179
+core-minutes: about 5000 Newton iterations go to each wake-up, most of them at the enables' edge
+and the start of the reference and pass device, and each sample needs three to five of them
+(code 8, the trial codes, 0 C and 70 C). CI stands at 178.9 core-minutes against at most 120,
+and 91.3 minutes on two cores against under 75; the specification aims at 30 minutes.
 
 ## Set-up and use
 
@@ -205,7 +205,7 @@ on its own; it ends SIGNOFF PASS.
 | circuits/ | one SPICE subcircuit a block |
 | layout/ | the core's KLayout script and the script of its picture |
 | rtl/ | the sequencer |
-| benches/ | ngspice decks, the command benches (trim search and check with pgood's trips, whole-circuit burst, large-signal events, settled small-signal runs, the model's parameters and load step, the model's centre, the burst records on the model, the sequencer in Icarus), their shared fixture, the model's block decks (benches/model/), the sequencer's SystemVerilog benches (benches/logic/) and the crossing runs |
+| benches/ | ngspice decks, the command benches (trim search and check with pgood's trips, whole-circuit burst with the large-signal events, settled small-signal runs, the model's parameters and load step, the model's centre, the burst records on the model, the sequencer in Icarus), their shared fixture, the model's block decks (benches/model/), the sequencer's SystemVerilog benches (benches/logic/) and the crossing runs |
 | scripts/ | measurement code (measure.py), the test-case generator, the burst plot, the datasheet plots and the datasheet's table |
 | tests/ | pytest of the measurement code, the trim search, the logic bench and the datasheet plots; tests/cases/ holds the generated test waveforms, tests/faults/ the planted faults |
 | signoff/ | the macro's configuration (kind models) and the drawn core's (kind analog), the locked rows' copies and the pending list |

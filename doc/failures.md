@@ -604,4 +604,82 @@ failed with 'time reversal' in the Icarus shim at 6.393 ms: a clock event had ad
 Verilog to its time, and ngspice then rejected the step and retried 2 us earlier, which the
 co-simulation cannot follow (its 10 ns output delay covers only the landing past an output
 event). Fix: the clock stays the 100 ns-edged source through its bridge, with which the merged
-run passed at tt and ss_cold; its edges cost the events part about 11000 time points at tt.
+run passed at tt and ss_cold; its edges then cost the events part about 11000 time points at tt.
+The clock now stops once the events' wake-up is through (next entry).
+
+A first cut of that stop wrote the clock as a PWL of its edges to 6.8 ms, each time printed to
+nine digits. The burst at tt then stopped with 'timestep too small' at 3.528 ms, in the second
+wake-up, where the PULSE clock had run through. The clock is now the same PULSE with a pulse
+count, so its edges up to the stop are exactly those the burst had.
+
+## CI time, second pass
+The trim bench took 126 of CI's 212.7 core-minutes. Newton iterations, read with ngspice's
+rusage after each transient, show where a sample goes (tt sample 1 at f0b6487, 52067 iterations
+in all): each wake-up about 5000, of which 1650 fall in the 200 ns after the enables' edge (kit
+buffers, level shifters, the reference's start-up kick), 1000 in the reference's start, 1100
+where the pass device and pgood come on and 700 in the hold to 1.2 ms; the six check points of
+a temperature 5300 to 7300, of which the 1 to 20 uA step at 1.6 V alone takes 2000 to 2250,
+because vout dips by 80 mV there and pgood falls and rises (LR-2); the pgood sag 9500. A sample
+had five wake-ups: code 8, the trial, the chosen code's repeat, 0 C and 70 C. Half of the power-
+down operating points fail (73 of the 147 in the CI run of 14dcc64), and each failure costs
+about 3000 iterations in gmin and source stepping before ngspice's 10 us transient operating
+point takes over.
+
+Kept:
+- The 27 C check runs on in the chosen code's own search transient. Each trial carries the
+  check's supply and load and pauses at the end of its wake-up (`stop when`); when the search
+  ends on the code just measured, `resume` continues it through the check points and the sag.
+  The chosen code wakes again only when an earlier trial was nearer, which none of CI's 30
+  samples needed: they had three to five wake-ups (four in 23), against four to six.
+- pgood's sag at 0.25 mV/us instead of 0.1. With both, tt sample 1 took 48693 iterations
+  against 55797 (13% fewer), with every trim figure the same to 1 uV.
+- The whole-circuit bench's clock stops after the events' wake-up (entry above): 20840 time
+  points at tt against 28797 with the clock running. The model, centre, vref, loop and noise
+  benches take shorter or coarser transient operating points: blocks.sp's at 0.5 ms and 2 us
+  steps but the one that reads cgate_pass_f, which keeps 2 ms because the feedforward's vup
+  creeps that long (0.9% off at 0.5 ms); vref's 1 ms points at 2 us; the loop and noise decks'
+  at 1.25 ms, where vout, the boost's diodes, the clamp and vup were within 0.03 mV of their
+  3 ms values at every corner. sweeps.sp keeps its 0.5 us steps, since the boost's fitted
+  parameters moved by 1.5 to 3% at 1 us.
+
+Tried and not kept:
+- Steps of up to 10 us in the trim bench: 25% fewer time points, but 2 to 8% less CPU or none
+  (tt sample 1, ss_cold sample 8, ff_hot sample 1), since the time goes to the edges.
+- The enables' edge at 200 ns or 2 us instead of 20 ns: the same iterations to 20 us.
+- One transient for the 0 and 70 C checks: ngspice does not apply `option temp` to a paused
+  transient (vref read 0.96153 V after `option temp = 70` and `resume`, 0.95981 V in a 70 C
+  wake-up).
+- A 1 ms power-up from rest (`optran 1 1 0 2u 1m 10u`) where the power-down operating point
+  fails, so that no wake-up starts on a rail at 0.2 V: it stopped with 'timestep too small' in 4
+  of the first 7 tt samples (in its own transient or at the next one's first time point), at 5
+  us steps at once; without source stepping ngspice's 10 us fallback stopped the same way. On
+  the samples that ran, ss_cold sample 8's first 0 C point moved by 1.258 mV over its last 100 us
+  (0.868 mV before), so that tail is the circuit's rather than the rail's.
+- The noise deck's operating point at 2 us steps was still running after 2.5 minutes.
+
+With the chosen code's check in its own search transient, DR-7's figure compares two wake-ups,
+code 8's and the chosen code's, as the row says. vref at their ends differs by 0.30 to 0.33 mV
+wherever one of the two woke from a good power-down operating point and the other from the
+fallback with vin at 0.2 to 1.4 V (9 of the 30 CI samples in the bench run below), and by at
+most 0.2 uV where both started alike. That history outlives the 1.2 ms wake-up; it is the
+slow node the soft-start work is to find.
+
+The clean-clone run of 97c6a56 under `taskset -c 0,1`, with nothing beside it, took 178.9
+core-minutes (10656 s user, 77 s sys) and 91.3 minutes, against 212.7 core-minutes for 14dcc64.
+Summed over each bench's run folders: trim 115.4 minutes (130.5 before), the whole-circuit bench
+with the events 18.3 (26.6 for the two benches), modes 8.1, model 7.7 (12.2), loop 5.8 (7.5),
+the rest 16.6. CI's time stays open (signoff/pending, ci_time): the trim bench alone is near the
+whole budget, and its wake-ups, the enables' edge above all, are where its time goes.
+
+Figures that moved by more than 0.5 mV, 0.5 deg or 1% between the clean-clone CI runs of
+14dcc64 and 97c6a56:
+- trim_sample_kept: 0 mV to 0 to 0.33 mV (the paragraph above).
+- pgood_fall, worst of each corner: 1.1382, 1.1456, 1.1263 V to 1.1364, 1.1440, 1.1244 V (tt,
+  ss_cold, ff_hot); a sample's trip moved by up to 2.6 mV (tt sample 10), the comparator's lag
+  at the faster sag. pgood_rise's margin, worst: 0.96 and 1.79% to 0.86 and 1.68% (tt, ff_hot),
+  and ss_cold sample 5 now reads 0.43%, where pgood never rose again on the slower sag.
+  Hysteresis 0.42 to 0.61% to 0.62 to 0.93%, pgood's delay 0.1 to 0.3 us shorter.
+- line_burst_low at tt: 1.1455 to 1.1443 V, the events read at 3 us steps (the events deck
+  alone at 3 us read 1.1444 V).
+- model_agreement at ss_cold: 5.39 to 5.31%, a 53 uV move of the model's undershoot in a row
+  that is the difference of two close undershoots; every model parameter stayed within 1%.
