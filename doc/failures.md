@@ -594,7 +594,17 @@ settled to 0.202 mV and searched codes to 0.008 mV. pgood's falling trip at each
 trimmed output 1.1276 to 1.1599 V, and its rising trip 2.41 to 4.59% under that output; pgood's
 delay 3.2 to 4.5 us. Every sample holds the rows, but the falling trips' mean less three standard
 deviations is 1.1162 V, under the 1.12 V window: the trip's spread over draws is LR-2's (RP-1),
-for the power-good work to narrow. The other corners had no fresh draw.
+for the power-good work to narrow.
+
+`make fresh BENCH=trim CORNER=ss_cold SEED=101 JOBS=7` (20 samples, with the trim bench of
+97c6a56) ran every sample through and met every row: trimmed output 1.1845 to 1.2109 V, no end
+code, check points settled to 0.346 mV and searched codes to 0.008 mV, pgood's falling trip at
+each sample's lowest trimmed output 1.1441 to 1.1781 V (mean less three sigma 1.1231 V), its
+rising trip 1.00 to 3.46% under that output (mean less three sigma 0.07%, under the 0.5% of
+pgood_rise), pgood's delay 3.5 to 5.7 us. DR-7's figure read 0 to 0.337 mV: it takes two
+values, about 0 where both 27 C wake-ups started alike and 0.30 to 0.34 mV where they did not
+(CI time, second pass), so its mean plus three sigma (0.50 mV) says little. tt has had no fresh
+draw.
 
 ## Digital clock into the co-simulation
 With the events merged into the whole-circuit bench and its steps raised to 3 us, the clock's
