@@ -233,14 +233,15 @@ capacitance and fanout); worst slack with a 5% derate 0.346 ns at the slow corne
 
 ## Rows not met
 
-From the clean-clone CI run of 9f951db; each stands in signoff/pending with its reason.
+From the clean-clone CI run of 97c6a56; each stands in signoff/pending with its reason.
 
 | row | limit | worst figure | reason |
 |---|---|---|---|
-| burst to 3.0 V from 1.6 V or 1.15 V at 1 uA, highest vout (`line_burst_peak`) | at most 1.28 V | 1.2928 V at tt (1.2802 to 1.2928 V) | from a rail sagged to 1.15 V the pass device carries tens of uA when the rail returns at 18 mV/us, and vout follows vin until the gate is lifted; three attempts in doc/failures.md |
-| load released from 20 to 1 uA in 10 us, rise (`load_release_rise`) | at most 60 mV | 65.1 mV at ss_cold (61.3 to 65.1 mV) | the boost's up side lifts the gate only beyond its dead zone, 27 mV above the settled output; three attempts in doc/failures.md |
-| pgood's rising trip at least 0.5% under the sample's lowest trimmed output (`pgood_rise`) | at least 0.5% | 0.96% at tt, 1.06% at ss_cold, 1.79% at ff_hot over the 29 samples that gave a figure (command logs of the CI run of 9f951db); none at ss_cold sample 5 | at ss_cold sample 5 pgood falls as the input leaves the last check point and does not rise again: the regulated output sits inside pgood's hysteresis (the error amplifier's offset), so that sample gives no figure |
+| burst to 3.0 V from 1.6 V or 1.15 V at 1 uA, highest vout (`line_burst_peak`) | at most 1.28 V | 1.2977 V at ss_cold (1.2863 to 1.2977 V, CI run of 97c6a56) | from a rail sagged to 1.15 V the pass device carries tens of uA when the rail returns at 18 mV/us, and vout follows vin until the gate is lifted; three attempts in doc/failures.md |
+| load released from 20 to 1 uA in 10 us, rise (`load_release_rise`) | at most 60 mV | 65.5 mV at ss_cold (61.4 to 65.5 mV, CI run of 97c6a56) | the boost's up side lifts the gate only beyond its dead zone, 27 mV above the settled output; three attempts in doc/failures.md |
+| pgood's rising trip at least 0.5% under the sample's lowest trimmed output (`pgood_rise`) | at least 0.5% | 0.43% at ss_cold sample 5; 0.86% at tt, 1.68% at ff_hot (CI run of 97c6a56) | at ss_cold sample 5 pgood falls as the input leaves the last check point and rises again only at 99.57% of the regulated output: it sits at the edge of pgood's hysteresis (the error amplifier's offset) |
+| trim check point settled: movement over its last 100 us (`trim_points_settled`) | at most 0.5 mV | 0.868 mV at ss_cold sample 8, its first 0 C point (2.3 V, 20 uA) | the output's slow tail after a wake-up at ss and 0 C; with the rail charged before the wake-up it moved 1.258 mV, so the tail is the circuit's (doc/failures.md) |
 | output noise, 10 Hz to 100 kHz (`output_noise`, stretch) | at most 300 uVrms | 428.8 uVrms at ff_hot | no attempt made yet; the largest sources at 10 kHz are the reference's two pbias diode devices in the drawn core (signoff/pending) |
 
 Also open: the loop's operating point at the crossing ff_cold_30, mismatch sample 2 (doc/crossings.md),
-pgood's slow edge into the sequencer, and CI's time (208.8 core-minutes in the run of 9f951db against at most 120).
+pgood's slow edge into the sequencer, and CI's time (178.9 core-minutes and 91.3 minutes on two cores in the run of 97c6a56, against at most 120 and 75).
