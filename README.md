@@ -142,7 +142,9 @@ operating points. In the run above the trim bench's 30 runs still took 115 of th
 core-minutes: about 5000 Newton iterations go to each wake-up, most of them at the enables' edge
 and the start of the reference and pass device, and each sample needs three to five of them
 (code 8, the trial codes, 0 C and 70 C). CI stands at 178.9 core-minutes against at most 120,
-and 91.3 minutes on two cores against under 75; the specification aims at 30 minutes.
+and 91.3 minutes on two cores against under 75; the specification aims at 30 minutes. A
+clean-clone rerun of d595531, which changes only docs and the pending list's text, passed the
+same way in 30.0 minutes on eight cores (163.2 core-minutes, with a fresh draw running beside it).
 
 ## Set-up and use
 

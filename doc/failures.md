@@ -603,8 +603,13 @@ each sample's lowest trimmed output 1.1441 to 1.1781 V (mean less three sigma 1.
 rising trip 1.00 to 3.46% under that output (mean less three sigma 0.07%, under the 0.5% of
 pgood_rise), pgood's delay 3.5 to 5.7 us. DR-7's figure read 0 to 0.337 mV: it takes two
 values, about 0 where both 27 C wake-ups started alike and 0.30 to 0.34 mV where they did not
-(CI time, second pass), so its mean plus three sigma (0.50 mV) says little. tt has had no fresh
-draw.
+(CI time, second pass), so its mean plus three sigma (0.50 mV) says little.
+
+`make fresh BENCH=trim CORNER=tt SEED=101 JOBS=3` (20 samples, the same bench, beside a CI run)
+also met every row: trimmed output 1.1860 to 1.2133 V, no end code, points settled to 0.255 mV
+and codes to 0.008 mV, DR-7's figure 0 to 0.333 mV, pgood's falling trip 1.1377 to 1.1718 V
+(mean less three sigma 1.1180 V, under the window, LR-2's), its rising trip 1.47 to 3.84% under
+the output (mean less three sigma 0.61%), pgood's delay 3.2 to 4.9 us.
 
 ## Digital clock into the co-simulation
 With the events merged into the whole-circuit bench and its steps raised to 3 us, the clock's
