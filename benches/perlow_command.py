@@ -251,6 +251,19 @@ def _hold_code(code):
     return lines
 
 
+def _wake(code, temperature, stop, sag=None, supply=None, load=None, pause=None):
+    """Control lines of one transient from power-down with code (an expression) held on the pins, with
+    the given supply and load PWLs if any, paused at pause if given; steps are SAG_MAX_STEP where a
+    sag runs in it."""
+    lines = ["delete all"]
+    if supply is not None:
+        lines += [f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
+    lines += _hold_code(code) + [f"option temp = {temperature}", saved()]
+    if pause is not None:
+        lines.append(f"stop when time > {pause:.6g}")
+    return lines + [f"tran 1u {stop:.6g} 0 {SAG_MAX_STEP if sag else MAX_STEP:.3g}"]
+
+
 def saved():
     """The vectors that the search, the check and the sag read: the rest of the circuit is not kept."""
     taps = " ".join(f"v(xdut.xdiv.tap{tap})" for tap in range(TAPS))
@@ -342,18 +355,13 @@ def _measure_code(first, corner_temperature=None):
     its output, vref and their movement at the end of the wake-up. Code 8's, first, also gives the
     taps and the untrimmed output. With corner_temperature the transient carries the 27 C check's
     supply and load, and pauses at the end of the wake-up, so that the check can run on in it."""
-    stop, step = SEARCH_TIME, MAX_STEP
-    lines = ["delete all"]
-    if corner_temperature is not None:
+    if corner_temperature is None:
+        lines = _wake("kept[3]", TRIM_TEMP, SEARCH_TIME)
+    else:
         supply, load, _, sag, stop = timeline(TRIM_TEMP, corner_temperature)
-        step = SAG_MAX_STEP if sag else MAX_STEP
-        lines += [f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
-    lines += _hold_code("kept[3]")
-    lines += [f"option temp = {TRIM_TEMP}", saved()]
-    if corner_temperature is not None:
-        lines.append(f"stop when time > {SEARCH_TIME:.6g}")
+        lines = _wake("kept[3]", TRIM_TEMP, stop, sag, supply, load, pause=SEARCH_TIME)
     window = f"from={SEARCH_TIME - WINDOW:.6g} to={SEARCH_TIME:.6g}"
-    lines += [f"tran 1u {stop:.6g} 0 {step:.3g}", "let trial = kept[3]",
+    lines += ["let trial = kept[3]",
               f"meas tran vref_search avg v(xdut.vref) {window}", "let vrefs[$&trial] = vref_search"]
     lines += _settled("vcode", SEARCH_TIME)
     lines += ["let outputs[$&trial] = vcode", "let search_moves[$&trial] = vcode_moved"]
@@ -368,11 +376,9 @@ def _check_at_trim_temp(corner_temperature):
     paused transient runs on through the check points (and the sag, at a 27 C corner); otherwise
     the chosen code wakes again in a transient of its own with the same supply and load."""
     supply, load, ends, sag, stop = timeline(TRIM_TEMP, corner_temperature)
-    lines = ["if kept[1] eq kept[3]", "delete all", "resume", "else", "delete all",
-             f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
-    lines += _hold_code("kept[1]")
-    lines += [f"option temp = {TRIM_TEMP}", saved(), f"tran 1u {stop:.6g} 0 {SAG_MAX_STEP if sag else MAX_STEP:.3g}",
-              "end",
+    lines = ["if kept[1] eq kept[3]", "delete all", "resume", "else"]
+    lines += _wake("kept[1]", TRIM_TEMP, stop, sag, supply, load)
+    lines += ["end",
               f"meas tran vref_check avg v(xdut.vref) from={SEARCH_TIME - WINDOW:.6g} to={SEARCH_TIME:.6g}",
               "let kept[2] = vref_check"]
     lines += _point_lines(CHECK_TEMPS.index(TRIM_TEMP), ends)
@@ -423,9 +429,7 @@ def check_control(corner_temperature):
         if temperature == TRIM_TEMP:
             continue
         supply, load, ends, sag, stop = timeline(temperature, corner_temperature)
-        lines += ["delete all", f"alter @vsource[pwl] = [ {supply} ]", f"alter @isetting[pwl] = [ {load} ]"]
-        lines += _hold_code("kept[1]")
-        lines += [f"option temp = {temperature}", saved(), f"tran 1u {stop:.6g} 0 {SAG_MAX_STEP if sag else MAX_STEP:.3g}"]
+        lines += _wake("kept[1]", temperature, stop, sag, supply, load)
         lines += _point_lines(block, ends)
         if sag:
             lines += _pgood_lines(sag, ends, "pgood_figures")
