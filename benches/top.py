@@ -226,7 +226,8 @@ def bench():
             raise MeasureError(f"{signal} was {level:.3g} V where the clock stops, before the events")
     report(events)
     keep_burst(env["folder"] / "record.txt", env["folder"] / "burst.txt")
-    data = read_wrdata(env["folder"] / "burst.txt", SIGNALS)
+    in_burst = record["time"] <= BURST_STOP * (1 + 1e-9)
+    data = {name: values[in_burst] for name, values in record.items()}
     time, vout = data["time"], data["vout"]
     half = env["vlogic"] / 2
 
