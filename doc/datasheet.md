@@ -28,7 +28,11 @@ trim1 trim0 pgood`; the model has the same pins in the same order.
 | ref_en | input | vlogic | 1 releases the reference, its start-up, the error amplifier and the comparator |
 | pass_en | input | vlogic | 1 releases the pass gate (held at vin while 0 or while the bias is not good) |
 | trim3..trim0 | input | vlogic | static trim code, 0 to 15, code 8 nominal, output rising with the code |
-| pgood | output | vlogic | power good: the output above about 97% of its regulated value, 0.6% hysteresis |
+| pgood | output | vlogic | power good: the output above about 97% of its regulated value, with a small hysteresis (see the note below) |
+
+pgood's two trips lie close together. On the trim bench's sag of 0.25 mV/us they read 0.62 to
+0.93% of the output apart (clean-clone CI run of 97c6a56), and that figure includes the
+comparator's delay on the sag, so a slower move of the output finds them closer.
 
 The sequencer perlow_seq (rtl/perlow_seq.sv) has clk (32.768 kHz), rst_n, en and pgood in and
 ref_en, pass_en and ready out, all on vlogic.
@@ -85,7 +89,7 @@ this table by hand.
 | Lowest vout through the mode changes (DR-3) (`vout_floor_modes`) | at least -0.1 V | -0.002157 | -0.001239 | -0.003859 | transistors |
 | Lowest vout through the whole-circuit burst (DR-3) (`vout_floor_top`) | at least -0.1 V | -0.002186 | -0.001258 | -0.003901 | transistors |
 | Trim searches that end on code 0 or 15, where the spread may pass the trim range (DR-4) (`trim_end_code`) | at most 0 | 0 | 0 | 0 | transistors |
-| Highest vout over rail ramps of 1 us and 10 ms, vlogic absent, rail lost and enable toggled (DR-6) (`mode_peak`) | at most 1.32 V | 1.223 | 1.272 | 1.245 | transistors |
+| Highest vout over rail ramps of 1 us and 10 ms, vlogic absent, rail lost and enable toggled, at trim code 8 (DR-6) (`mode_peak`) | at most 1.32 V | 1.223 | 1.272 | 1.245 | transistors |
 | vref at the end of code 8's wake-up against the chosen code's 27 C wake-up in the same run: one mismatch draw (DR-7) (`trim_sample_kept`) | at most 0.5 mV | 0.3227 | 0.3274 | 0.3207 | transistors |
 | How far any trim check point moved over the last 100 us of its hold: every point read settled (`trim_points_settled`) | at most 0.5 mV | 0.248 | 0.868 | 0.223 | transistors |
 | How far any searched code's output moved over the last 100 us of its wake-up: the code chosen on a settled output (`trim_search_settled`) | at most 0.5 mV | 0.006 | 0.046 | 0.008 | transistors |
@@ -111,7 +115,10 @@ unless said otherwise. Each plot names its run.
 
 Wake-up at tt (bench top): en to within 2% of 1.1997 V in 244 us, of which the synchroniser
 takes 81.5 us, the reference count 122.1 us, the gate's slew 12.5 us and the output's 28.0 us.
-The signoff run gives 289.1 us at ss_cold and 231.4 us at ff_hot (table above).
+The signoff run gives 289.1 us at ss_cold and 231.4 us at ff_hot (table above). At the higher
+codes that ff_hot trims to, the output overshoots above 1.28 V for some microseconds during the
+wake-up, before ready rises. The mode_peak row does not show this, because the modes bench holds
+code 8.
 
 ![Load step 1 to 5 uA](loadstep.png)
 
