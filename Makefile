@@ -62,15 +62,17 @@ crossings: deps rtl layout
 
 # FRESH DRAWS
 # A bench's sampled rows on a new mismatch draw, outside CI: make fresh BENCH=trim CORNER=ff_hot SEED=101
-# (20 samples, two simulations at a time; figures in build/fresh/BENCH_CORNER_SEED)
+# (20 samples, two simulations at a time; figures in build/fresh/BENCH_CORNER_SEED); AT=vdd=3.0
+# runs it at that parameter instead of the rows' own (folder BENCH_CORNER_SEED_vdd=3.0)
 BENCH ?= trim
 CORNER ?= tt
 SEED ?= 101
 SAMPLES ?= 20
 JOBS ?= 2
+AT ?=
 fresh: deps rtl layout
 	$(SIGNOFF) sim signoff/perlow.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) \
-		--out build/fresh/$(BENCH)_$(CORNER)_$(SEED)
+		$(if $(AT),--at $(AT)) --out build/fresh/$(BENCH)_$(CORNER)_$(SEED)$(if $(AT),_$(AT))
 
 # FLOW
 # The sequencer through the kit's stock OpenROAD flow ($FLOW_HOME), by hand into build/flow;

@@ -20,12 +20,15 @@ from perlow_command import BenchError, ROOT, drawn, environment, main, run_ngspi
 #
 # Its steps: the loop and noise decks take steps of up to 1 us (vref.sp sets its own). ngspice
 # makes the first step from rest a hundredth of the maximum step, and where Newton fails at that
-# point every shorter retry fails too ('timestep too small' at vin). Which mismatch draws fail is erratic, and longer steps fail
-# more of them: the loop deck's transient from rest at tt and 1 uA, run by hand, failed for 7 of
-# seeds 6 to 125 at 0.5 us, 10 of them at 1 us and 10 of seeds 6 to 45 at 3 us. At 3 us 3 of the
-# 12 loop runs at tt failed as well (mismatch samples 1 and 2 at 1 uA, sample 1 at 20 uA); at
-# 1 us every run of the rows passes.
+# point every shorter retry fails too ('timestep too small' at vin). Which mismatch draws fail is
+# erratic: the loop deck's transient from rest at tt and 1 uA, run by hand, failed for 7 of seeds
+# 6 to 125 at 0.5 us and 10 of them at 1 us, and 4 of the loop bench's samples 1 to 60 at 1 us.
+# A run that stops so is run again at each of RETRY_STEPS in turn: the first step from rest
+# moves with the maximum step (on 62e3f3e's circuit, samples 6, 27 and 40 at tt converged at
+# 2 us, development run). A run that fails at every step fails the bench, as does any other error.
 BENCH_OPTRAN = "optran 0 0 0 1u 1.25m 0"
+RETRY_STEPS = ("2u", "0.5u")
+OPTRAN_LINE = re.compile(r"^(optran \S+ \S+ \S+ )(\S+)( .*)$", re.M)
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b", re.I | re.M | re.S)
 
 
@@ -48,6 +51,26 @@ def with_transient_op(text, optran):
     return re.sub(r"^\.control\b", f".control\n{optran}", text, count=1, flags=re.I | re.M)
 
 
+def run_settled(text, name, folder, steps=RETRY_STEPS):
+    """Run a deck whose operating points are transients from rest; where one stops with 'timestep
+    too small', run the deck again with every optran's maximum step at each of steps in turn."""
+    try:
+        return run_ngspice(text, name, folder)
+    except BenchError as error:
+        last = error
+        if "timestep too small" not in str(error).lower():
+            raise
+    for step in steps:
+        print(f"retry: {name} stopped with 'timestep too small'; optran steps now {step}", file=sys.stderr)
+        try:
+            return run_ngspice(OPTRAN_LINE.sub(rf"\g<1>{step}\g<3>", text), f"{name}_{step}", folder)
+        except BenchError as error:
+            last = error
+            if "timestep too small" not in str(error).lower():
+                raise
+    raise last
+
+
 def require_transient_op(log):
     """Fail unless the log shows that ngspice's transient operating point finished."""
     if "Transient op finished successfully" not in log:
@@ -61,7 +84,7 @@ def bench(deck):
         raise BenchError(f"{deck} has no .control block")
     if re.search(r"^\.nodeset\b", text, re.I | re.M):
         raise BenchError(f"{deck} sets nodesets, which would seed the transient operating point")
-    log = run_ngspice(with_transient_op(text, BENCH_OPTRAN), "settled", env["folder"])
+    log = run_settled(with_transient_op(text, BENCH_OPTRAN), "settled", env["folder"])
     require_transient_op(log)
     printed = re.findall(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
     if not printed:
