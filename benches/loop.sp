@@ -28,7 +28,7 @@ xlst2 trim2 t2 t2b vlogic vin 0 perlow_ls_up
 xlst1 trim1 t1 t1b vlogic vin 0 perlow_ls_up
 xlst0 trim0 t0 t0b vlogic vin 0 perlow_ls_up
 xcore vin 0 ref_en_hv ref_en_hvb fb gate vout vref pbias nbias perlow_core
-xpass vin 0 gate vout fb vref pass_en_hv ref_en_hv nbias pbias bias_ok perlow_pass
+xpass vin 0 gate vout fb vref pass_en_hv ref_en_hv nbias pbias bias_ok pgood_hv perlow_pass
 xdiv vout tap 0 t3 t3b t2 t2b t1 t1b t0 t0b perlow_divider
 xpg fb vref nbias pbias pass_en_hv bias_ok pgood_hv vin 0 perlow_pgood
 xlspg pgood_hv pgood vlogic 0 perlow_ls_dn

@@ -44,7 +44,7 @@ SLOPE = 0.2 / 20e-6            # the input ramp's rate, V/s
 VSG_HELD = 0.6                 # the gate's depth under vin where blocks.sp holds it (vgate dc 0.6)
 TEMP_STEP = 5                  # blocks.sp's reference is taken this far either side of the corner
 SWEEP_NAMES = ["vin", "vout", "gate", "fb", "vref", "bias_ok", "pgood_hv",
-               "i_core", "i_pass_block", "i_vout", "i_source", "i_gate"]
+               "i_core", "i_pass_block", "i_vout", "i_source", "i_gate", "bal"]
 
 # Operating points of the block decks: transients from rest at steps of up to 2 us. These decks
 # drive the gate and vout from sources, so no loop rings, and draw no mismatch. At 0.5 us the
@@ -231,9 +231,9 @@ def parameters(env):
         when = crossing(part["time"], part["pgood_hv"] - part["vin"] / 2, 0.0, edge)
         p[name] = float(np.interp(when, part["time"], part["fb"] / part["vref"]))
 
-    # error amplifier: limits and boost from the sweep
+    # error amplifier: limits from the sweep; the boost against its own reference, bal
     amp = window(data, AMP)
-    error = amp["fb"] - amp["vref"]
+    error = amp["fb"] - amp["bal"]
     p["itail"] = 0.5 * (float(np.max(amp["i_core"])) - float(np.min(amp["i_core"])))
     idle = float(np.interp(0.0, *zip(*sorted(zip(error, amp["i_pass_block"])))))
     boost = amp["i_pass_block"] - idle

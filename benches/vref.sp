@@ -19,7 +19,7 @@ xdref enable ref_en vlogic 0 bench_drive
 * fb sits at vref, as in regulation; the pass gate and comparator load the core as in the macro.
 xlsref ref_en ref_en_hv ref_en_hvb vlogic vin 0 perlow_ls_up
 xcore vin 0 ref_en_hv ref_en_hvb vref gate vout vref pbias nbias perlow_core
-xpass vin 0 gate vout vref vref 0 ref_en_hv nbias pbias bias_ok perlow_pass
+xpass vin 0 gate vout vref vref 0 ref_en_hv nbias pbias bias_ok 0 perlow_pass
 xpg vref vref nbias pbias 0 bias_ok pgood_hv vin 0 perlow_pgood
 
 .control

@@ -11,7 +11,7 @@ xlspg pgood_hv pgood vlogic gnd perlow_ls_dn
 
 * REGULATOR
 xcore vin gnd ref_en_hv ref_en_hvb fb gate vout vref pbias nbias perlow_core
-xpass vin gnd gate vout fb vref pass_en_hv ref_en_hv nbias pbias bias_ok perlow_pass
+xpass vin gnd gate vout fb vref pass_en_hv ref_en_hv nbias pbias bias_ok pgood_hv perlow_pass
 xdiv vout fb gnd t3 t3b t2 t2b t1 t1b t0 t0b perlow_divider
 xpg fb vref nbias pbias pass_en_hv bias_ok pgood_hv vin gnd perlow_pgood
 

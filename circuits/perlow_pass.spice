@@ -1,4 +1,4 @@
-.subckt perlow_pass vin gnd gate vout fb vref pass_en_hv ref_en_hv nbias pbias bias_ok
+.subckt perlow_pass vin gnd gate vout fb vref pass_en_hv ref_en_hv nbias pbias bias_ok pgood_hv
 
 * PASS DEVICE
 xpass vout gate vin vin sg13_hv_pmos w=60u l=0.5u ng=6    ; 20 uA at 250 mV dropout, ss, 0 C
@@ -14,29 +14,24 @@ xhold2 gate bias_ok vin vin sg13_hv_pmos w=2u l=0.5u      ; no bias: gate at vin
 xclamp gate gate vout vin sg13_hv_pmos w=0.5u l=1u
 
 * SLEW BOOST
-* One weak-inversion pair on fb and vref with a current-mode dead zone on each side: a side's
+* One weak-inversion pair on fb and bal with a current-mode dead zone on each side: a side's
 * diode carries only what its branch draws beyond 0.65 of the tail, which it reaches 22 mV
 * (about 27 mV at vout) away from balance. Inside that band it passes nothing, so the
 * small-signal loop is the OTA's alone; beyond it the gate current grows with the error. By
 * area the down side pulls the gate at up to 16 x 0.35 x 56 nA when vout is low, and the up
-* side lifts it at half that when vout is high, since at 16 times it threw the gate past its
-* mark after a burst from a sagged rail and the loop relaxed through both sides (events bench,
-* tt: vout down to 1.098 V). The outputs' 0.5 um channels against the diodes' 2 um do not keep
-* those ratios in weak inversion: with fb 0.3 V off vref and the gate 0.6 V under a 1.8 V input,
-* the down side sinks 165 nA and the up side sources 340 nA at tt (the model bench's block sweep,
-* development run of b04116f; doc/failures.md). At a 0.6 dead zone the band's edge sat 4 mV from the loop's settled error at 1 uA,
-* and the loop ran into a 25 kHz limit cycle through the boost.
-* The band rests on the ratio of the dead-zone sources to the tail, and near 0.65 a 10% error in
-* it moves the edge by half. With the sources on pbias that ratio crossed the core's pMOS and
-* nMOS mirrors, and 2 of 5 mismatch samples at ss_cold held a side on while the loop regulated
-* (phase margin 1.7 deg at 1 uA). The sources now mirror a replica of one large tail unit inside
-* this block; they stay narrow, since wider sources (13 um) slowed the diode nodes and the dips
-* grew by a third.
+* side lifts it at half that when vout is high, so that the gate is not thrown past its mark
+* after a burst from a sagged rail. The outputs' 0.5 um channels against the diodes' 2 um do not
+* keep those ratios in weak inversion (165 nA down, 340 nA up at 0.3 V off balance, tt).
+* The band is referred to bal, fb's own settled level (BALANCE below), not to vref: the loop
+* settles fb off vref by the error amplifier's offset and the feedforward's imbalance, up to
+* 22 mV over mismatch, which would reach the band's edge. The sources mirror a replica of one
+* tail unit inside this block, so that the band's ratio crosses no other block's mirrors; they
+* stay narrow, since wider ones slowed the diode nodes.
 xbtail btail nbf gnd gnd sg13_hv_nmos w=8u l=8u m=2        ; 56 nA, units of 64 um2 (28 nA at tt)
 xbtailr brep nbf gnd gnd sg13_hv_nmos w=8u l=8u            ; replica of one tail unit, 28 nA
 xbrepd brep brep vin vin sg13_hv_pmos w=2u l=8u            ; its diode
 xbfb bup fb btail gnd sg13_hv_nmos w=4u l=2u
-xbref bdown vref btail gnd sg13_hv_nmos w=4u l=2u
+xbref bdown bal btail gnd sg13_hv_nmos w=4u l=2u
 xbupd bup bup vin vin sg13_hv_pmos w=1u l=2u
 xbupz bup brep vin vin sg13_hv_pmos w=2.6u l=8u            ; 1.3 replicas, the dead zone
 xbupo gate bup vin vin sg13_hv_pmos w=1u l=0.5u m=2         ; 8 x the diode by area, 17 x measured
@@ -45,6 +40,31 @@ xbdnz bdown brep vin vin sg13_hv_pmos w=2.6u l=8u          ; 1.3 replicas, the d
 xbdnm bsink bdown vin vin sg13_hv_pmos w=1u l=2u
 xbsinkd bsink bsink gnd gnd sg13_hv_nmos w=1u l=2u
 xbsinko gate bsink gnd gnd sg13_hv_nmos w=1u l=0.5u m=4     ; 16 x the diode by area, 8 x measured
+
+* BALANCE
+* bal is fb as the loop holds it, so that the boost's band is centred on the loop's own balance
+* and no offset of the error amplifier reaches its edge. A unit-gain follower of fb with a 0.5 nA
+* tail charges 2 pF: about 0.3 ms for a small step, 0.25 mV/us at most, so a load step's or a
+* burst's error stays out of bal and the boost still answers it. A switch opens while pgood is
+* low (a dip, a sag, dropout, the wake-up's ramp) and bal holds; it is preset to vref while the
+* pass device or the bias is off. A draw whose regulated fb sits under pgood's rising trip keeps
+* bal at vref. The capacitor is to vref, so that bal moves with vref when the rail pulls on the
+* reference. A pMOS pair, whose nMOS mirror's drains sit 0.5 V apart at any input (an nMOS
+* pair's pMOS mirror saw vin: 1.9 mV of offset at ff_hot and 3.0 V), in its own well on ttail
+* (wells on vin coupled a 1.4 V fall of the input into bal, 10 mV at ff_hot), and four times
+* the boost pair's area, since its offset adds to the boost pair's.
+xbalc vref bal cap_cmim w=37u l=37u                          ; 2 pF, the tracking time
+xtt ttail pbias vin vin sg13_hv_pmos w=0.5u l=20u           ; 0.5 nA, 1/40 of a reference unit
+xtin tm fb ttail ttail sg13_hv_pmos w=4u l=4u
+xtout tout tout ttail ttail sg13_hv_pmos w=4u l=4u          ; unit gain: its gate is the output
+xtm tm tm gnd gnd sg13_hv_nmos w=4u l=8u
+xto tout tm gnd gnd sg13_hv_nmos w=4u l=8u
+xtsn tout pgood_hv bal gnd sg13_hv_nmos w=1u l=0.5u        ; the follower to bal while pgood is high
+xtsp tout pgb bal vin sg13_hv_pmos w=1u l=0.5u
+xpgbp pgb pgood_hv vin vin sg13_hv_pmos w=0.5u l=4u
+xpgbn pgb pgood_hv gnd gnd sg13_hv_nmos w=0.5u l=4u
+xbalp1 bal pass_en_hv vref vref sg13_hv_pmos w=1u l=0.5u    ; preset while pass_en is low
+xbalp2 bal bias_ok vref vref sg13_hv_pmos w=1u l=0.5u       ; or the bias is not good
 
 * INPUT-SLOPE FEEDFORWARD
 * When vin moves, the gate must follow it at Cc dvin/dt (70 nA at the bench's 14 mV/us), which
@@ -71,14 +91,11 @@ xbsinko gate bsink gnd gnd sg13_hv_nmos w=1u l=0.5u m=4     ; 16 x the diode by 
 * idle within microseconds, and both sides are idling before bias_ok lets the gate go.
 xffcu vup gnd cap_cmim w=19u l=19u                         ; 0.54 pF
 * The two sides' idle outputs (9 x 1.2 nA each) cancel only as well as their mirrors match, and
-* the loop holds what is left with an error at fb that the boost's dead zone must not reach.
-* Single 1/2 um units mismatch by 10 to 16% in weak inversion: at ss_cold mismatch sample 2 the
-* sides differed by 1.45 nA, worth 7 mV at fb, and with the error amplifier's own 20 mV offset
-* they held the boost's down side on (loop bench, development runs). vup's diode is therefore
-* nine units, three in series of three, the one place where area costs no speed (the 0.54 pF
-* sets vup's pace; a drawn 3/6 um device in a unit's place carried 1.9 times its current). The
-* same stack on xffus cut the rest, but its gates on fsink slowed the fall side and grew the fall
-* dip by 3.6 mV at tt and ss_cold.
+* the loop holds what is left as an error at fb, a shift of the output. Single 1/2 um units
+* mismatch by 10 to 16% in weak inversion (1.45 nA between the sides, 7 mV at fb, at ss_cold).
+* vup's diode is therefore nine units, three in series of three, the one place where area costs
+* no speed (the 0.54 pF sets vup's pace; a drawn 3/6 um device in a unit's place carried 1.9
+* times its current). The same stack on xffus slowed the fall side: the fall dip grew by 3.6 mV.
 xffud1 fud1 vup vin vin sg13_hv_pmos w=1u l=2u m=3        ; 3 x 3 units: one 3/6 um diode
 xffud2 fud2 vup fud1 vin sg13_hv_pmos w=1u l=2u m=3       ; of the units' own shape, a third
 xffud3 vup vup fud2 vin sg13_hv_pmos w=1u l=2u m=3        ; of their mismatch
@@ -136,4 +153,9 @@ xc8 vup gnd cparasitic c=3f
 xc9 vfall gnd cparasitic c=3f
 xc10 fall gnd cparasitic c=3f
 xc11 fsink gnd cparasitic c=3f
+xc14 bal gnd cparasitic c=3f
+xc15 tout gnd cparasitic c=3f
+xc16 ttail gnd cparasitic c=2f
+xc17 tm gnd cparasitic c=2f
+xc18 pgb gnd cparasitic c=2f
 .ends perlow_pass

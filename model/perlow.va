@@ -3,8 +3,10 @@
 // Same pins and order as the subcircuit perlow. Every parameter is taken at one corner from the
 // block benches of benches/model.py; the defaults below are only a typical starting point.
 // Continuous time only (OpenVAF): no cross, timer, transition, idtmod or absdelay. The logic
-// inputs and the trim code are read with smooth steps, and the two memories of the macro (the
-// bias-good delay and the power-good comparator's hysteresis) are state nodes that relax.
+// inputs and the trim code are read with smooth steps, and the three memories of the macro (the
+// bias-good delay, the power-good comparator's hysteresis and the boost's balance) are state
+// nodes that relax. t_bal is the balance follower's design time constant (2 pF over the gm of its
+// 0.5 nA pair); the bench does not measure it.
 //
 // Not modelled: the anti-windup clamp on the gate, the reference's start-up kick, the level
 // shifters' and the comparator's own delays beyond t_pg, and the feedforward's slew limits.
@@ -17,6 +19,7 @@ module perlow(vin, vout, gnd, vlogic, ref_en, pass_en, trim3, trim2, trim1, trim
     electrical vin, vout, gnd, vlogic, ref_en, pass_en, trim3, trim2, trim1, trim0, pgood;
     electrical gate, bias, pgs;     // pass gate; bias-good state (0 to 1); power-good state (0 to 1)
     electrical bdn, bup;            // the boost's two sides, each as a share of its limit (0 to 1)
+    electrical bal;                 // the boost's reference: fb as the loop holds it
 
     // REFERENCE: vref = vref0 + vref_tc (T - tnom)
     parameter real vref0 = 0.95;            // V, at tnom
@@ -47,6 +50,7 @@ module perlow(vin, vout, gnd, vlogic, ref_en, pass_en, trim3, trim2, trim1, trim
     parameter real w_dz = 2e-3;             // V, rounding of the dead zone's edges
     parameter real t_dn = 2e-6;             // s, each side's lag (its nanoamp mirrors)
     parameter real t_up = 2e-6;
+    parameter real t_bal = 270e-6;          // s, bal follows fb while pgood is high; held while low
 
     // CAPACITORS
     parameter real cc = 5e-12;              // F, Miller capacitor, gate to vout (core's own)
@@ -74,7 +78,7 @@ module perlow(vin, vout, gnd, vlogic, ref_en, pass_en, trim3, trim2, trim1, trim
     parameter real w_pg = 0.5e-3;           // V at fb, the comparator's rounding
     parameter real r_pg = 2e3;              // ohm, pgood's output
 
-    real ut, vlo, en_ref, en_pass, rail, target, tau, on, code, ratio, vref, fb, e;
+    real ut, vlo, en_ref, en_pass, rail, target, tau, on, code, ratio, vref, fb, e, e_b, track, preset;
     real i_ota, vsg, vsd, vp, i_pass, drive, trip, good;
 
     // smooth step, 0 to 1 over about 4 w
@@ -136,9 +140,18 @@ module perlow(vin, vout, gnd, vlogic, ref_en, pass_en, trim3, trim2, trim1, trim
         i_ota = itail * tanh(gm * (e - vos) / itail) + gout * (vsg - vsg0);
         I(vin, gate) <+ on * i_ota;
 
-        // SLEW BOOST: each side's static share, through its lag
-        I(bdn, gnd) <+ V(bdn, gnd) - on * tanh(g_dn * soft(-e - e_dn, w_dz) / i_dn) + ddt(t_dn * V(bdn, gnd));
-        I(bup, gnd) <+ V(bup, gnd) - on * tanh(g_up * soft(e - e_up, w_dz) / i_up) + ddt(t_up * V(bup, gnd));
+        // BALANCE: bal follows fb while pgood is high, is preset to vref while the pass device or
+        // the bias is off, and holds otherwise (a unit capacitor; the 1e-9 leak only gives it a DC path)
+        good = step(V(pgs, gnd) - 0.5, 0.02);
+        preset = 1 - en_pass * on;
+        track = en_pass * on * good;
+        I(bal, gnd) <+ ddt(V(bal, gnd)) - track * (fb - V(bal, gnd)) / t_bal
+                     - preset * (vref - V(bal, gnd)) / 1e-6 + 1e-9 * (V(bal, gnd) - vref);
+
+        // SLEW BOOST: each side's static share against bal, through its lag
+        e_b = fb - V(bal, gnd);
+        I(bdn, gnd) <+ V(bdn, gnd) - on * tanh(g_dn * soft(-e_b - e_dn, w_dz) / i_dn) + ddt(t_dn * V(bdn, gnd));
+        I(bup, gnd) <+ V(bup, gnd) - on * tanh(g_up * soft(e_b - e_up, w_dz) / i_up) + ddt(t_up * V(bup, gnd));
         I(gate, gnd) <+ i_dn * V(bdn, gnd);
         I(vin, gate) <+ i_up * V(bup, gnd);
 
@@ -163,7 +176,6 @@ module perlow(vin, vout, gnd, vlogic, ref_en, pass_en, trim3, trim2, trim1, trim
         trip = vref * (k_fall + (k_rise - k_fall) * (1 - V(pgs, gnd)));
         drive = on * en_pass * step(fb - trip, w_pg);
         I(pgs, gnd) <+ V(pgs, gnd) - drive + ddt(t_pg * V(pgs, gnd));
-        good = step(V(pgs, gnd) - 0.5, 0.02);
         I(pgood, gnd) <+ (V(pgood, gnd) - V(vlogic, gnd) * good) / r_pg;
     end
 endmodule

@@ -23,7 +23,11 @@ vscore gate gate_core dc 0
 vspass gate gate_pass dc 0
 vvout vout 0 dc 1.2 ac 0
 xcore vin 0 ref_en_hv ref_en_hvb fb gate_core vout vref pbias nbias perlow_core
-xpass vin 0 gate_pass vout fb vref vin ref_en_hv nbias pbias bias_ok perlow_pass
+* As in sweeps.sp, the pass block's balance holds the vref it was preset to (pgood pin low) on a
+* copy of vref: fb is a copy of vref here, and with the balance following fb and its capacitor on
+* vref itself, the 2 ms operating point at tt was still running after 8 minutes.
+evpass vref_pass 0 vref 0 1
+xpass vin 0 gate_pass vout fb vref_pass vin ref_en_hv nbias pbias bias_ok 0 perlow_pass
 xpg fb vref nbias pbias vin bias_ok pgood_hv vin 0 perlow_pgood
 xc1 fb 0 cparasitic c=10f
 xc2 vref 0 cparasitic c=10f

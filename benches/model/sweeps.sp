@@ -33,17 +33,22 @@ vscore gate gate_core dc 0
 vspass gate gate_pass dc 0
 vvout vout 0 PWL(0 1.2 2.81m 1.2 2.85m {vdd-0.1} 3.3m {vdd-0.1} 3.31m 1.2 3.6m 1.2)
 xcore vin 0 ref_en_hv ref_en_hvb fb gate_core vout vref pbias nbias perlow_core
-xpass vin 0 gate_pass vout fb vref vin ref_en_hv nbias pbias bias_ok perlow_pass
+* The pass block's pgood pin is held low, so that its balance (bal, the boost's reference) keeps
+* the vref it was preset to while the bias was not good, and the boost is swept against it. Its
+* vref pin takes a copy of vref: with the balance's capacitor on the core's vref itself, this
+* transient stopped at 0.27 ms ('timestep too small' at ref_en_hvb, tt).
+evpass vref_pass 0 vref 0 1
+xpass vin 0 gate_pass vout fb vref_pass vin ref_en_hv nbias pbias bias_ok 0 perlow_pass
 xpg fb vref nbias pbias vin bias_ok pgood_hv vin 0 perlow_pgood
 xc1 fb 0 cparasitic c=10f
 xc2 vref 0 cparasitic c=10f
 xc3 gate 0 cparasitic c=10f
 
 .control
-save v(vin) v(vout) v(gate) v(fb) v(vref) v(bias_ok) v(pgood_hv) i(vscore) i(vspass) i(vvout) i(vsource) i(vgate)
+save v(vin) v(vout) v(gate) v(fb) v(vref) v(bias_ok) v(pgood_hv) i(vscore) i(vspass) i(vvout) i(vsource) i(vgate) v(xpass.bal)
 * the boost's fits need steps of 0.5 us: at 1 us its edges moved by 3%
 tran 1u 3.6m 0 0.5u
 set wr_singlescale
-wrdata sweeps.txt v(vin) v(vout) v(gate) v(fb) v(vref) v(bias_ok) v(pgood_hv) i(vscore) i(vspass) i(vvout) i(vsource) i(vgate)
+wrdata sweeps.txt v(vin) v(vout) v(gate) v(fb) v(vref) v(bias_ok) v(pgood_hv) i(vscore) i(vspass) i(vvout) i(vsource) i(vgate) v(xpass.bal)
 .endc
 .end

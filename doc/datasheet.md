@@ -166,7 +166,8 @@ bursts held vout inside 1.12 to 1.28 V wherever the rail stood at 1.6 V or more,
 model/perlow.va is a Verilog-A model of the macro for OpenVAF (continuous time), with the same
 pins in the same order. It reads like its equations: the reference's voltage and slope, the
 error amplifier's transconductance, output conductance and slew limit (its tail current), the
-slew boost's dead zone, conductance, limit and lag on each side, the Miller capacitor and the
+slew boost's dead zone, conductance, limit and lag on each side about its balance (which follows
+fb while pgood is high), the Miller capacitor and the
 gate's other capacitances, the input-slope feedforward, the pass device's EKV law, the divider's
 ratio at each trim code, the comparator's two trips, and the enables with the bias-good delay.
 Not modelled: the anti-windup clamp, the reference's start-up kick, and the feedforward's
@@ -178,7 +179,8 @@ rail's edges, which the transistor benches judge.
 
 Its parameters are not typed in: the bench `model` takes them at each corner from three block
 decks on the run's own netlist (benches/model/) and then runs the 1 to 5 uA load step on the
-model and on the transistors. In the clean-clone CI run of 9f951db the model's undershoot was
+model and on the transistors. One is a design value that no bench measures: t_bal, the boost's
+balance's tracking time (270 us, 2 pF over its follower's transconductance). In the clean-clone CI run of 9f951db the model's undershoot was
 within 9.1%, 5.4% and 13.1% of the transistors' at tt, ss_cold and ff_hot (limit 20%). The
 bench `centre` takes only the parameters that the model's centre needs and solves the model's
 operating point at code 8 (row model_centre); the divider's planted fault is aimed at it. Compile

@@ -698,3 +698,76 @@ Figures that moved by more than 0.5 mV, 0.5 deg or 1% between the clean-clone CI
   alone at 3 us read 1.1444 V).
 - model_agreement at ss_cold: 5.39 to 5.31%, a 53 uV move of the model's undershoot in a row
   that is the difference of two close undershoots; every model parameter stayed within 1%.
+
+## Slew boost held on by mismatch draws beyond the fixed samples
+The boost's dead zone (22 mV at fb) was referred to vref, while the loop settles fb off vref by
+the error amplifier's offset and the feedforward's imbalance, up to 22 mV over mismatch. On the
+draws where the two reached the zone's edge a side of the boost conducted while the loop
+regulated, its transconductance moved the unity gain from about 6 kHz to 10 to 27 kHz, and the
+output sat in a limit cycle at 1 uA. The rows on five samples did not reach those draws.
+
+Loop bench at 1 uA, before (62e3f3e's circuit with settled.py's retry ladder, development runs
+of signoff sim, extracted core):
+
+| run | samples | boost held on (diode Vsg over 200 mV) | others |
+|---|---|---|---|
+| fixed, tt | 1 to 42 | sample 42: 398 mV, -30.1 deg | 71.0 deg or more, 116 mV or less |
+| fixed, ss_cold | 1 to 42 | samples 36 and 42: 518 and 480 mV, 21.8 and -8.8 deg | 76.2 deg or more, 102 mV or less |
+| make fresh, seed 301, tt | 60 | 1: 444 mV, -8.6 deg | 71.2 deg or more, 136 mV or less |
+| make fresh, seed 301, ss_cold | 60 | 5: 255 to 563 mV; 3 of them under 45 deg (2.3, 6.8, 23.4) | 76.3 deg or more, 165 mV or less |
+| make fresh, seed 301, ff_hot | 20 | none | 62.7 deg or more, 93 mV or less |
+
+Tried (whole-circuit bench at tt, ss_cold and ff_hot, loop bench; development runs):
+1. The boost's reference pair input on bal, a unit-gain follower of fb (nMOS pair, pMOS
+   mirror, 0.5 nA tail) charging 2 pF, switched off bal while pgood is low and preset to vref
+   while the pass device or the bias is off. Samples 1 to 42 at tt and ss_cold all held the
+   boost off (71.3 deg or more), but the follower held bal 3 mV over
+   fb at ff_hot (1.9 mV of it from the pMOS mirror's drains, 2 V apart at a 3.0 V input, in a
+   DC run of the follower alone), and the release rise grew to 71.8 mV there (63.2 before). A
+   4 times slower tail (0.5/80 um) cut the release to 56.9 mV at tt and left ff_hot at 73.1 mV.
+2. A pMOS pair with an nMOS mirror (offset 0.3 to 0.4 mV at every corner and input, a DC run
+   of the follower alone): release 62.7 / 64.3 / 68.6 mV, line_burst_peak 1.2677 / 1.2749 /
+   1.2682 V (tt / ss_cold / ff_hot), met for the first time. But the pair's wells on vin
+   coupled each input fall into bal, which stood 10 mV under fb at ff_hot after a fall from 3.0
+   to 1.6 V (17 mV with the 0.5/80 um tail, which gave 53.9 / 53.7 / 75.8 mV for the release).
+   Part of that peak margin is this coupling priming the up side before a burst, so it was
+   not kept.
+3. Kept: the pMOS pair in its own well on its tail node. bal now stays within 2.4 mV of fb over
+   the input's falls and rises (ff_hot and tt). Release 63.1 / 65.9 / 67.3 mV, line_burst_peak
+   1.2795 / 1.2844 / 1.2764 V, fall dip 50.7 / 54.3 / 44.9 mV, burst low 1.1440 / 1.1440 /
+   1.1429 V. A 0.5/40 um tail was no better (release
+   61.6 / 64.6 / 67.3 mV, peak up to 1.2855 V).
+
+The model bench's block decks then needed the pass block's vref pin on a copy of vref: with
+the balance's capacitor on the core's vref and fb a copy of vref, sweeps.sp stopped at 0.27 ms
+('timestep too small') and blocks.sp's 2 ms operating point at tt ran for 8 minutes.
+
+bal follows fb only while pgood is high. With a current injected at the gate so that fb sat
+30 or 45 mV over vref (tt, 1 uA, development run), bal followed within 1.5 mV and the phase
+margin stayed at 72.7 deg; with fb 24 to 29 mV under vref pgood stayed low, bal stayed at vref,
+and at 24 mV under it the down side conducted (482 mV, 8.2 deg). A draw whose regulated fb sits
+under pgood's rising trip already fails pgood_rise and never raises ready; none of the draws
+below came near it.
+
+After (this circuit, extracted core, development runs):
+
+| run | samples | boost held on | phase margin | diode Vsg |
+|---|---|---|---|---|
+| fixed, tt (rows phase_margin_draws, boost_idle_draws) | 1 to 42 | none | 71.3 to 73.4 deg | 74 mV or less |
+| fixed, ss_cold | 1 to 42 | none | 76.3 to 78.1 deg | 93 mV or less |
+| make fresh, seed 301, tt | 60 | none | 71.4 to 73.7 deg | 75 mV or less |
+| make fresh, seed 301, ss_cold | 60 | none | 76.4 to 78.2 deg | 71 mV or less |
+| make fresh, seed 301, ff_hot (3.0 V) | 20 | none | 63.8 to 65.6 deg | 79 mV or less |
+| make fresh AT=vdd=3.0, tt / ss_cold | 20 each | none | 71.7 / 76.5 deg or more | 73 / 74 mV or less |
+| make fresh AT=iload=20u, tt / ss_cold / ff_hot | 20 each | none | 88.3 / 89.2 / 86.9 deg or more | 75 / 70 / 79 mV or less |
+
+Of these runs' operating points, 19 stopped at 1 us steps ('timestep too small'); 16 converged
+at 2 us and 3 at 0.5 us (settled.py's retry), and none failed at every step.
+
+The balance's devices renumber the mismatch draws of the blocks after them. In the trim bench's
+development runs of this circuit, pgood_rise read 1.22% or more at every corner (1.22% at
+ss_cold sample 8), so its pending row was removed; the draw that read 0.43% (ss_cold sample 5
+of the earlier numbering, fb at 0.978 of vref while regulating) is no longer among the fixed
+samples, and its cause, the error amplifier's offset against pgood's trip, is not mended.
+trim_points_settled still misses, now at ss_cold sample 2 (1.076 mV; with the balance's
+capacitor on its own copy of vref, 0.998 mV), so its slow tail is not the balance's.
