@@ -51,43 +51,44 @@ as soon as pgood falls and raises it again after three good samples.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit 97c6a56 on this machine,
-held to two cores by `taskset -c 0,1` with nothing beside it (91.3 minutes, 178.9 core-minutes
-of CPU), with the corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C). Its
-verdicts: SIGNOFF OPEN for signoff/perlow.toml (every failure on the pending list) and SIGNOFF
-PASS for signoff/perlow_core.toml. The core (reference, diode, OTA and Miller capacitor) is its
-extracted layout; the other blocks are schematics with estimated wire loads. The worst value
-over the corners, and samples where a row has them, is given. doc/datasheet.md has every row at
-every corner. CI's CPU time is over the 120 core-minutes it must hold to, and its 91 minutes on
-two cores are three times the specification's aim of 30 (signoff/pending, ci_time).
+Every figure below comes from one clean-clone run of `.ci/run` at commit 85bfc23 on this machine
+on eight cores, with nothing beside it (11.9 minutes, 85.7 core-minutes of CPU), with the corners
+tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (3.0 V, 70 C). Its verdicts: SIGNOFF OPEN for
+signoff/perlow.toml (every failure on the pending list) and SIGNOFF PASS for
+signoff/perlow_core.toml. The core (reference, diode, OTA and Miller capacitor) is its extracted
+layout; the other blocks are schematics with estimated wire loads. The worst value over the
+corners, and samples where a row has them, is given. doc/datasheet.md has every row at every
+corner. A clean-clone rerun of the same commit held to two cores by `taskset -c 0,1`, nothing beside
+it, took 38.9 minutes and 76.4 core-minutes (4537 s user, 45 s sys): within the 120
+core-minutes, above the specification's aim of 30 minutes (signoff/pending, ci_time).
 
 | row | limit | result |
 |---|---|---|
-| quiescent current, 10 uA, 1.8 V | at most 400 nA | 355.9 nA (tt) |
-| output after trim, 0-70 C, 1.6-3.0 V, 1-20 uA, 10 samples a corner | 1.12 to 1.28 V | 1.1844 to 1.2155 V |
-| trim code at an end, sample kept (DR-4, DR-7) | none, at most 0.5 mV | none of 30; 0.33 mV (ss_cold sample 7) |
-| trim points and searched codes settled: movement over their last 100 us | at most 0.5 mV | 0.868 mV (ss_cold sample 8), missed, pending; 0.046 mV |
-| line regulation, 1.6 to 3.0 V, 10 uA | at most 60 mV | 8.55 mV (ff_hot) |
-| load step 1 to 5 uA (10 us edge), undershoot | at most 300 mV | 58.0 mV (ff_hot) |
-| phase margin at 1 and 20 uA | at least 45 deg | 63.8 deg (ff_hot, 1 uA) |
-| phase margin at 1 uA over 5 mismatch samples (tt, ss_cold) | at least 45 deg | 71.1 deg (tt) |
-| wake-up to within 2% | at most 500 us | 289.2 us (ss_cold); 244.1 at tt, 231.3 at ff_hot |
-| power-down current | at most 20 nA | 2.30 nA (ff_hot; 1.03 nA from rest, see below) |
+| quiescent current, 10 uA, 1.8 V | at most 400 nA | 357.6 nA (tt) |
+| output after trim, 0-70 C, 1.6-3.0 V, 1-20 uA, 10 samples a corner | 1.12 to 1.28 V | 1.1848 to 1.2145 V |
+| trim code at an end, sample kept (DR-4, DR-7) | none, at most 0.5 mV | none of 30; 0.31 mV (ss_cold sample 2) |
+| trim points and searched codes settled: movement over their last 100 us | at most 0.5 mV | 1.076 mV (ss_cold sample 2), missed, pending; 0.049 mV |
+| line regulation, 1.6 to 3.0 V, 10 uA | at most 60 mV | 8.57 mV (ff_hot) |
+| load step 1 to 5 uA (10 us edge), undershoot | at most 300 mV | 59.3 mV (ff_hot) |
+| phase margin at 1 and 20 uA | at least 45 deg | 64.5 deg (ff_hot, 1 uA) |
+| phase margin at 1 uA over 5 and over 42 mismatch samples (tt, ss_cold) | at least 45 deg | 71.6 deg; 71.3 deg (tt sample 21) |
+| wake-up to within 2% | at most 500 us | 289.2 us (ss_cold); 244.2 at tt, 238.4 at ff_hot |
+| power-down current | at most 20 nA | 2.36 nA (ff_hot; 1.03 nA from rest, see below) |
 | reference current after start-up | at least 1 nA | 16.5 nA (ss_cold) |
 | reference slope, 0 to 70 C | at most 200 ppm/K | 53.1 ppm/K (ss_cold) |
 | OTA transconductance | 0.15 to 0.5 uS | 0.210 to 0.369 uS |
-| mode changes at trim code 8, highest vout | at most 1.32 V | 1.2725 V (ss_cold) |
-| input falling 3.0 to 1.6 V, dip | at most 60 mV | 54.2 mV (ss_cold) |
-| load released 20 to 1 uA, rise | at most 60 mV | 65.5 mV (ss_cold), missed, pending |
-| burst to 3.0 V from 1.6 V or 1.15 V at 1 uA, peak | at most 1.28 V | 1.2977 V (ss_cold), missed, pending |
-| lowest vout after such a burst | at least 1.12 V | 1.1443 V (tt) |
-| pgood's falling trip at the sample's own lowest trimmed output / its rising trip under that output, 10 samples a corner | at least 1.12 V / at least 0.5% | 1.1244 V (ff_hot sample 6) / 0.43% (ss_cold sample 5), missed, pending |
-| vout whenever ready is high, less pgood's delay measured in the same burst (5.0 to 7.6 us) | at least 1.12 V | 1.1309 V (ff_hot) |
-| vout at each rise of ready | at least 1.12 V | 1.1943 V (tt) |
-| boost idle while regulating, nominal and 5 samples (tt, ss_cold) | diode Vsg at most 200 mV | 59.2 mV; 85.8 mV (ss_cold) |
-| output noise, 10 Hz to 100 kHz (stretch) | at most 300 uVrms | 428.8 uVrms (ff_hot), missed, printed |
-| dropout at 20 uA (stretch) | at most 250 mV | 97.6 mV (ss_cold) |
-| model against transistors, 1 to 5 uA step undershoot | within 20% | 9.1% (tt), 5.3% (ss_cold), 13.1% (ff_hot) |
+| mode changes at trim code 8, highest vout | at most 1.32 V | 1.2726 V (ss_cold) |
+| input falling 3.0 to 1.6 V, dip | at most 60 mV | 54.3 mV (ss_cold) |
+| load released 20 to 1 uA, rise | at most 60 mV | 67.3 mV (ff_hot), missed, pending |
+| burst to 3.0 V from 1.6 V or 1.15 V at 1 uA, peak | at most 1.28 V | 1.2844 V (ss_cold), missed, pending; 1.2795 at tt, 1.2764 at ff_hot |
+| lowest vout after such a burst | at least 1.12 V | 1.1429 V (ff_hot) |
+| pgood's falling trip at the sample's own lowest trimmed output / its rising trip under that output, 10 samples a corner | at least 1.12 V / at least 0.5% | 1.1238 V (tt sample 7) / 1.22% (ss_cold sample 8) |
+| vout whenever ready is high, less pgood's delay measured in the same burst (4.8 to 8.8 us) | at least 1.12 V | 1.1308 V (ff_hot) |
+| vout at each rise of ready | at least 1.12 V | 1.1941 V (tt) |
+| boost idle while regulating, nominal, 5 and 42 samples (tt, ss_cold) | diode Vsg at most 200 mV | 58.3 mV (ff_hot); 63.1 mV; 92.6 mV (ss_cold sample 21) |
+| output noise, 10 Hz to 100 kHz (stretch) | at most 300 uVrms | 427.0 uVrms (ff_hot), missed, printed |
+| dropout at 20 uA (stretch) | at most 250 mV | 97.5 mV (ss_cold) |
+| model against transistors, 1 to 5 uA step undershoot | within 20% | 10.6% (tt), 6.6% (ss_cold), 15.5% (ff_hot) |
 | model's output at code 8, no mismatch (project row, bench centre) | 1.12 to 1.28 V | 1.1553 V (ff_hot) to 1.2544 V (ss_cold) |
 | sequencer bench in Icarus, failed checks | 0 | 0 of 64 checks |
 | sequencer reset test, unknown outputs | 0 | 0 in 10059 samples |
@@ -101,12 +102,12 @@ two cores are three times the specification's aim of 30 (signoff/pending, ci_tim
 The wake-up's parts in the same run (top bench): en through the synchroniser 81.5 us, the
 reference count 122.1 us, the gate's slew from vin to conduction 12.5 / 27.8 / 4.1 us and the
 output's slew to 98% 28.0 / 57.8 / 10.3 us at tt / ss_cold / ff_hot; the rest of the settling
-0 / 0 / 13.2 us. The synchroniser and the count are the sequencer's and the same at every
+0 / 0 / 20.4 us. The synchroniser and the count are the sequencer's and the same at every
 corner; the margin to 500 us lies in them.
 
 The power-down current depends on the path by which the bench's first operating point was
-found: from Newton's fallback, as the pdn bench runs, 2.30 nA at ff_hot settles and stays over
-8 ms; from rest (ngspice's transient operating point) the same netlist settles at 1.03 nA, as the
+found: from Newton's fallback, as the pdn bench runs, 2.36 nA at ff_hot (2.30 nA before the
+boost's balance) settles and stays over 8 ms; from rest (ngspice's transient operating point) the same netlist settles at 1.03 nA, as the
 block of a1ba04a read 1.03 nA both ways (development runs, extracted core). The bench keeps the
 higher state; its cause has not been traced.
 
@@ -125,26 +126,29 @@ zero DRC errors in the kit's deck, an LVS match and the start-up row on the extr
 alone; its planted layout fault (one K unit's drain on nbias) is caught by LVS.
 
 The rows not yet met are listed in `signoff/pending`, which CI prints, with their figures: the
-burst peak and the load release after three recorded attempts each (doc/failures.md), pgood's
-rising trip at ss_cold sample 5 and one trim point still settling at ss_cold sample 8 (both
-shown by the mended trim bench), the output noise (a stretch row), one crossing whose loop
-operating point was not found (ff_cold_30, mismatch sample 2), pgood's edge into the sequencer,
-slower than the kit's Liberty covers, and CI's time. The crossing runs (doc/crossings.md, `make
-crossings`) are of 9eabd9e. The transient benches start in power-down, and signoff notes that
-their first operating point converged only through ngspice's transient fallback; every figure is
-taken after the enables rise and the circuit settles.
+burst peak and the load release after three recorded attempts each (doc/failures.md), one trim
+point still settling at ss_cold sample 2 (shown by the mended trim bench), the output noise (a
+stretch row), one crossing whose loop operating point was not found (ff_cold_30, mismatch sample
+2), and pgood's edge into the sequencer, slower than the kit's Liberty covers. The crossing runs
+(doc/crossings.md, `make crossings`) are of 9eabd9e, before the boost's balance, and were not
+run again. The transient benches start in power-down, and signoff notes that their first
+operating point converged only through ngspice's transient fallback; every figure is taken after
+the enables rise and the circuit settles.
 
-CI's time came down by a sixth, not to its budget (doc/failures.md, CI time, second pass). The
-trim bench's 27 C check now runs on in the chosen code's own search transient and pgood's sag is
-faster; the large-signal events run in the whole-circuit bench's transient, whose clock stops
-once their wake-up is through; the model, loop, noise and vref benches take shorter transient
-operating points. In the run above the trim bench's 30 runs still took 115 of the 179
-core-minutes: about 5000 Newton iterations go to each wake-up, most of them at the enables' edge
-and the start of the reference and pass device, and each sample needs three to five of them
-(code 8, the trial codes, 0 C and 70 C). CI stands at 178.9 core-minutes against at most 120,
-and 91.3 minutes on two cores against under 75; the specification aims at 30 minutes. A
-clean-clone rerun of d595531, which changes only docs and the pending list's text, passed the
-same way in 30.0 minutes on eight cores (163.2 core-minutes, with a fresh draw running beside it).
+The slew boost's dead zone is centred on bal, fb as the loop holds it, rather than on vref
+(doc/failures.md, slew boost held on by mismatch draws beyond the fixed samples). Before, tt
+sample 42 and ss_cold samples 36 and 42 held a side of the boost on while the loop regulated and
+oscillated at 1 uA (-30.1, 21.8 and -8.8 deg). Now the rows phase_margin_draws and
+boost_idle_draws hold samples 1 to 42 at tt and ss_cold to it (the table above), and fresh draws
+outside CI (`make fresh BENCH=loop`, seed 301: 60 at tt and ss_cold and 20 at ff_hot at 1 uA, 20
+a corner at 20 uA, 20 at tt and ss_cold at 3.0 V; development runs of the same circuit) held no
+boost on, at 63.8 deg or more and 79 mV or less. pgood_rise, pending before at ss_cold sample 5
+(0.43%), is met on the redrawn samples; the error amplifier's offset that put that draw at the
+edge of pgood's hysteresis is not mended.
+
+CI's time fell from 178.9 to 76.4 core-minutes and from 91.3 to 38.9 minutes on two cores
+against the run of 97c6a56; no bench's time was changed for it, the earlier runs were on
+another machine, and the cause was not traced. It stays pending for the aim of 30 minutes.
 
 ## Set-up and use
 

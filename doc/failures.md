@@ -761,6 +761,9 @@ After (this circuit, extracted core, development runs):
 | make fresh AT=vdd=3.0, tt / ss_cold | 20 each | none | 71.7 / 76.5 deg or more | 73 / 74 mV or less |
 | make fresh AT=iload=20u, tt / ss_cold / ff_hot | 20 each | none | 88.3 / 89.2 / 86.9 deg or more | 75 / 70 / 79 mV or less |
 
+The clean-clone CI run of 85bfc23 read the same figures for samples 1 to 42 and for the
+whole-circuit bench's events as these development runs.
+
 Of these runs' operating points, 19 stopped at 1 us steps ('timestep too small'); 16 converged
 at 2 us and 3 at 0.5 us (settled.py's retry), and none failed at every step.
 
