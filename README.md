@@ -106,8 +106,8 @@ output's slew to 98% 28.0 / 57.8 / 10.3 us at tt / ss_cold / ff_hot; the rest of
 corner; the margin to 500 us lies in them.
 
 The power-down current depends on the path by which the bench's first operating point was
-found: from Newton's fallback, as the pdn bench runs, 2.36 nA at ff_hot (2.30 nA before the
-boost's balance) settles and stays over 8 ms; from rest (ngspice's transient operating point) the same netlist settles at 1.03 nA, as the
+found: from Newton's fallback, as the pdn bench runs, 2.36 nA at ff_hot in the run above (before
+the boost's balance, 2.30 nA, which settled and stayed over 8 ms); from rest (ngspice's transient operating point) the same netlist settles at 1.03 nA, as the
 block of a1ba04a read 1.03 nA both ways (development runs, extracted core). The bench keeps the
 higher state; its cause has not been traced.
 
