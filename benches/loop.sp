@@ -2,6 +2,10 @@ Perlow loop gain, broken at the feedback tap
 .include circuits/perlow_core.spice
 .include benches/fixture.inc
 .option klu
+* 1 fS from every node to ground (3 fA at 3.0 V), so that no nearly floating node sets the
+* transient's step: without it one draw of a variant with larger OTA devices crawled at 20 ns
+* steps from 1.01 ms on, past the bench's 30 minutes at every step (doc/failures.md)
+.option rshunt=1e15
 .param iload=10u
 * benches/settled.py takes the operating point from a transient from rest (ngspice's optran)
 
@@ -55,6 +59,11 @@ let boost[1] = v(vin) - v(xpass.bdown)
 let boost_vsg_mv = vecmax(boost)*1e3
 let clamp_vsg_mv = (v(vout) - v(gate))*1e3
 print boost_vsg_mv clamp_vsg_mv
+
+* pgood on the regulated output, and where the loop holds fb against vref
+let pgood_level = v(pgood)/v(vlogic)
+let fb_offset_mv = (v(fb) - v(vref))*1e3
+print pgood_level fb_offset_mv
 
 setplot ac1
 let loopgain = -v(tap)/v(fb)
