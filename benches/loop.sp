@@ -4,7 +4,7 @@ Perlow loop gain, broken at the feedback tap
 .option klu
 * 1 fS from every node to ground (3 fA at 3.0 V), so that no nearly floating node sets the
 * transient's step: without it one draw of a variant with larger OTA devices crawled at 20 ns
-* steps from 1.01 ms on, past the bench's 30 minutes at every step (doc/failures.md)
+* steps from 1.01 ms on, past the bench's 30 minutes (doc/failures.md)
 .option rshunt=1e15
 .param iload=10u
 * benches/settled.py takes the operating point from a transient from rest (ngspice's optran)

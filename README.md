@@ -62,6 +62,14 @@ corner. A clean-clone rerun of the same commit held to two cores by `taskset -c 
 it, took 38.9 minutes and 76.4 core-minutes (4537 s user, 45 s sys): within the 120
 core-minutes, above the specification's aim of 30 minutes (signoff/pending, ci_time).
 
+The clean-clone run of a24cae1 (eight cores, nothing beside it) added the loop bench's row
+pgood_held_draws and its 1 fS shunt from every node to ground; no circuit changed. Its verdicts
+were the same, with pgood_held_draws missed and pending, and every other row read the figure of
+the run of 85bfc23 to the digits of doc/datasheet.md, except model_agreement at tt (10.67%
+against 10.64%) and the boost's idle Vsg (within 0.01 mV). It took 31.9 minutes and 230.8
+core-minutes (13846 s user, 99 s sys), against 11.9 and 85.7 for the run of 85bfc23; the cause of
+the difference was not traced.
+
 | row | limit | result |
 |---|---|---|
 | quiescent current, 10 uA, 1.8 V | at most 400 nA | 357.6 nA (tt) |
@@ -86,6 +94,7 @@ core-minutes, above the specification's aim of 30 minutes (signoff/pending, ci_t
 | vout whenever ready is high, less pgood's delay measured in the same burst (4.8 to 8.8 us) | at least 1.12 V | 1.1308 V (ff_hot) |
 | vout at each rise of ready | at least 1.12 V | 1.1941 V (tt) |
 | boost idle while regulating, nominal, 5 and 42 samples (tt, ss_cold) | diode Vsg at most 200 mV | 58.3 mV (ff_hot); 63.1 mV; 92.6 mV (ss_cold sample 21) |
+| pgood high while the loop regulates at 1 uA, 42 samples (tt, ss_cold; run of a24cae1) | at least 0.9 of vlogic | 3.4e-10 (ss_cold sample 21; tt sample 21 5.4e-10), missed, pending |
 | output noise, 10 Hz to 100 kHz (stretch) | at most 300 uVrms | 427.0 uVrms (ff_hot), missed, printed |
 | dropout at 20 uA (stretch) | at most 250 mV | 97.5 mV (ss_cold) |
 | model against transistors, 1 to 5 uA step undershoot | within 20% | 10.6% (tt), 6.6% (ss_cold), 15.5% (ff_hot) |
@@ -127,7 +136,8 @@ alone; its planted layout fault (one K unit's drain on nbias) is caught by LVS.
 
 The rows not yet met are listed in `signoff/pending`, which CI prints, with their figures: the
 burst peak and the load release after three recorded attempts each (doc/failures.md), one trim
-point still settling at ss_cold sample 2 (shown by the mended trim bench), the output noise (a
+point still settling at ss_cold sample 2 (shown by the mended trim bench), pgood lost on the
+regulated output of sample 21 at tt and ss_cold (pgood_held_draws, below), the output noise (a
 stretch row), one crossing whose loop operating point was not found (ff_cold_30, mismatch sample
 2), and pgood's edge into the sequencer, slower than the kit's Liberty covers. The crossing runs
 (doc/crossings.md, `make crossings`) are of 9eabd9e, before the boost's balance, and were not
@@ -142,9 +152,17 @@ oscillated at 1 uA (-30.1, 21.8 and -8.8 deg). Now the rows phase_margin_draws a
 boost_idle_draws hold samples 1 to 42 at tt and ss_cold to it (the table above), and fresh draws
 outside CI (`make fresh BENCH=loop`, seed 301: 60 at tt and ss_cold and 20 at ff_hot at 1 uA, 20
 a corner at 20 uA, 20 at tt and ss_cold at 3.0 V; development runs of the same circuit) held no
-boost on, at 63.8 deg or more and 79 mV or less. pgood_rise, pending before at ss_cold sample 5
-(0.43%), is met on the redrawn samples; the error amplifier's offset that put that draw at the
-edge of pgood's hysteresis is not mended.
+boost on, at 63.8 deg or more and 79 mV or less.
+
+bal follows fb only while pgood is high, and pgood's trips are set against vref at fb, while the
+loop holds fb off vref by the error amplifier's offset and the feedforward's imbalance (7.5 and
+8.2 mV sigma over samples 1 to 42 at tt and ss_cold, development runs). A draw whose fb settles under pgood's
+falling trip loses pgood and ready after the wake-up and does not regain them, and with bal held
+the boost can conduct while the loop regulates at 1 uA. The row pgood_held_draws shows it at
+sample 21 at tt and at ss_cold, and stands pending. Fresh draws of 85bfc23's circuit (seed 301,
+60 at tt and ss_cold and 20 at ff_hot at 1 uA, development runs) held pgood high on every draw,
+with fb -14.9 to 20.7 mV off vref. Three changes that cut the offset were tried and not kept
+(doc/failures.md).
 
 CI's time fell from 178.9 to 76.4 core-minutes and from 91.3 to 38.9 minutes on two cores
 against the run of 97c6a56; no bench's time was changed for it, the earlier runs were on
@@ -199,8 +217,8 @@ on its own; it ends SIGNOFF PASS.
   ibias (design review DR-1).
 - The pass block carries three large-signal aids beside the pass device: a slew boost (one
   weak-inversion pair on fb and bal, fb's own settled level as a slow follower holds it, whose
-  two sides pass current to the gate only beyond a dead zone of about 27 mV at vout, so that no
-  offset of the error amplifier reaches the zone's edge), an input-slope feedforward (two 0.54 pF capacitors sense
+  two sides pass current to the gate only beyond a dead zone of about 27 mV at vout, so that the
+  error amplifier's offset does not reach the zone's edge while pgood is high), an input-slope feedforward (two 0.54 pF capacitors sense
   dvin/dt and mirrors return 97% of the Miller capacitor's need to the gate) and an anti-windup
   clamp that holds the gate within a threshold of vout in dropout. The error amplifier itself
   stays a five-transistor OTA.

@@ -774,3 +774,66 @@ of the earlier numbering, fb at 0.978 of vref while regulating) is no longer amo
 samples, and its cause, the error amplifier's offset against pgood's trip, is not mended.
 trim_points_settled still misses, now at ss_cold sample 2 (1.076 mV; with the balance's
 capacitor on its own copy of vref, 0.998 mV), so its slow tail is not the balance's.
+
+## pgood lost on draws whose fb settles under its falling trip
+pgood compares fb with vref, and its trips lie a few percent under vref. The loop settles fb off
+vref by the error amplifier's offset and the feedforward's imbalance, and trim puts vout back on
+target without moving fb against vref. On a draw whose fb settles under the falling trip, pgood
+falls once the output settles after a wake-up and does not rise again, so ready is lost. While
+pgood is low the balance holds bal, so the boost's zone is referred to a stale level and the
+boost can conduct on such a draw. The rows on pgood's trips read them on a sag whose start needs
+pgood high, so such a draw would give them no value, but none of their ten samples a corner was
+one.
+
+Loop bench at 1 uA, 85bfc23's circuit (row pgood_held_draws added, development runs of signoff
+sim, extracted core; the clean-clone CI run of a24cae1 read the same samples 1 to 42):
+
+| run | samples | pgood low while regulating | fb less vref | others |
+|---|---|---|---|---|
+| fixed, tt | 1 to 42 | sample 21 (fb 21.1 mV under vref) | -21.1 to 21.6 mV (sigma 7.5) | 71.3 deg or more, 74 mV or less |
+| fixed, ss_cold | 1 to 42 | sample 21 (fb 23.5 mV under vref) | -23.5 to 23.6 mV (sigma 8.2) | 76.3 deg or more, 93 mV or less |
+| make fresh, seed 301, tt | 60 | none | -13.3 to 19.3 mV (sigma 7.4) | 71.4 deg or more, 75 mV or less |
+| make fresh, seed 301, ss_cold | 60 | none | -14.9 to 20.7 mV (sigma 8.2) | 76.4 deg or more, 71 mV or less |
+| make fresh, seed 301, ff_hot | 20 | none | -9.1 to 15.4 mV (sigma 6.6) | 63.8 deg or more, 79 mV or less |
+
+In the loop bench's transient from rest, bal was held within a few mV of fb on those two draws,
+and the phase margin stayed at 71.3 and 76.3 deg; this bench does not reach a wake-up state in
+which bal is held further from fb.
+
+Where the offset comes from (schematic, ss_cold, 1 uA, 22 draws a case with mismatch in one
+group only, scratch ngspice runs outside signoff): the OTA's 4/4 um load in weak inversion, whose
+gm is about three times the degenerated pair's, 5.4 mV sigma at fb; the input pair (8/2 um) with
+its resistors 2.9 mV; the feedforward's idle outputs, whose single 1/2 um xffus copies the fall
+side's current into vup, 4.4 mV; all mismatch together 6.5 mV. A 2/24 um load gave 1.5 mV and a
+stacked xffus 2.9 mV in the same runs.
+
+Tried (development runs; offset figures from the loop bench over samples 1 to 42, extracted core,
+or from the schematic draws above; large-signal figures from the whole-circuit bench, top, at
+the corners without mismatch, against 85bfc23's 1.2795 / 1.2844 / 1.2764 V burst peak, 50.7 /
+54.3 / 44.9 mV fall dip and 63.1 / 65.9 / 67.3 mV release at tt / ss_cold / ff_hot):
+1. The OTA's input pair at 8/8 um (64 um2 a side), its load at 2/24 um in moderate inversion
+   (redrawn and extracted: DRC clean and LVS matched, 295.2 x 184.2 um), and the feedforward's
+   fall-side nMOS (xffsd, xffso, xffus) at 2/4 um, four times a unit's area. The offset at fb fell
+   to 3.66 and 3.93 mV sigma (-7.1 to 8.9 mV at tt, -7.9 to 9.2 mV at ss_cold) and pgood stayed
+   high on all 84 draws, with 71.0 and 76.2 deg or more and the boost at 69 mV or less. But the
+   fall side slowed: the fall dip rose to 69.6 mV at ss_cold and 59.3 mV at ff_hot, ready stood
+   high with vout at 1.1051 V at ff_hot, the burst peak rose to 1.2908 V at ss_cold, and the top
+   bench stopped at tt ('timestep too small' at vin, 446 us). A stacked xffus (three in series of
+   three 1/2 um units) instead moved fb by 2.6 mV between 1.6 and 3.0 V at ss_cold (no
+   mismatch, schematic), since its drain no longer saw xffso's drain-voltage effect; it was not
+   taken to the top bench. With all three changes the schematic's offset was 3.1 to 3.3 mV
+   sigma and centred within 0.4 mV of vref (40 draws at tt and ss_cold, 20 at ff_hot).
+2. The OTA changes alone: fall dip 52.0 / 55.6 / 46.5 mV and release 65.1 / 67.7 / 69.4 mV, but
+   the burst peak rose to 1.2838 / 1.2893 / 1.2809 V, over 1.28 V at tt and ff_hot, where it is
+   met. The pair alone gave 1.2834 / 1.2883 V at tt / ss_cold, the load alone 1.2895 V at
+   ss_cold (the top bench stopped at tt, 'timestep too small').
+3. The pair at 8/8 um with the tail at 100 nA (five units), for more slew: 1.2891 / 1.2810 V at
+   ss_cold / ff_hot (tt stopped, 'timestep too small'), and the quiescent current rose to 376.5
+   nA at tt.
+
+None was kept: each cut of the offset cost the burst peak by 4 to 5 mV, and why a larger pair or
+load slows that event was not found. The row stays pending at samples 21. One draw of the
+first variant's loop bench (tt sample 30) crawled at 20 ns steps from 1.01 ms on in its
+transient from rest and passed the bench's 30 minutes (by hand it had not finished after 3.5
+minutes at 2 or at 0.5 us steps either); the loop deck now puts 1 fS
+from every node to ground, with which the same deck ran to its end.
