@@ -68,7 +68,9 @@ were the same, with pgood_held_draws missed and pending, and every other row rea
 the run of 85bfc23 to the digits of doc/datasheet.md, except model_agreement at tt (10.67%
 against 10.64%) and the boost's idle Vsg (within 0.01 mV). It took 31.9 minutes and 230.8
 core-minutes (13846 s user, 99 s sys), against 11.9 and 85.7 for the run of 85bfc23; the cause of
-the difference was not traced.
+the difference was not traced. Its clean-clone run under `taskset -c 0,1` had finished the trim
+bench and was in the loop bench after 49 minutes and was not awaited, so the two-core time of
+this tree is not known.
 
 | row | limit | result |
 |---|---|---|

@@ -265,4 +265,4 @@ From the clean-clone CI runs of 85bfc23 and a24cae1, which read the same figures
 | output noise, 10 Hz to 100 kHz (`output_noise`, stretch) | at most 300 uVrms | 427.0 uVrms at ff_hot | no attempt made yet; the largest sources at 10 kHz are the reference's two pbias diode devices in the drawn core (signoff/pending) |
 
 Also open: the loop's operating point at the crossing ff_cold_30, mismatch sample 2 (doc/crossings.md),
-pgood's slow edge into the sequencer, and CI's time (76.4 core-minutes and 38.9 minutes on two cores in the clean-clone run of 85bfc23, against the specification's aim of 30 minutes).
+pgood's slow edge into the sequencer, and CI's time (76.4 core-minutes and 38.9 minutes on two cores in the clean-clone run of 85bfc23, against the specification's aim of 30 minutes; the two-core run of a24cae1 had not finished after 49 minutes and was not awaited).
