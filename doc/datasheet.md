@@ -36,8 +36,7 @@ comparator's delay on the sag, so a slower move of the output finds them closer.
 
 The trips are set against vref at fb, and the loop holds fb off vref by the error amplifier's
 offset, 7.5 and 8.2 mV sigma over the loop bench's samples 1 to 42 at tt and ss_cold
-(development runs). So "about
-97%" holds for the typical part only. A part whose fb settles under the falling trip (sample 21
+(development runs, extracted core). So "about 97%" holds for the typical part only. A part whose fb settles under the falling trip (sample 21
 at tt and at ss_cold) loses pgood and ready after the wake-up and does not regain them, and the
 slew boost can then conduct while the loop regulates at 1 uA. This row (pgood_held_draws) is not
 met.

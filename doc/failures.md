@@ -808,8 +808,8 @@ side's current into vup, 4.4 mV; all mismatch together 6.5 mV. A 2/24 um load ga
 stacked xffus 2.9 mV in the same runs.
 
 Tried (development runs; offset figures from the loop bench over samples 1 to 42, extracted core,
-or from the schematic draws above; large-signal figures from the whole-circuit bench, top, at
-the corners without mismatch, against 85bfc23's 1.2795 / 1.2844 / 1.2764 V burst peak, 50.7 /
+or from the schematic draws above; large-signal figures from the whole-circuit bench, top, with
+each variant's core redrawn and extracted, at the corners without mismatch, against 85bfc23's 1.2795 / 1.2844 / 1.2764 V burst peak, 50.7 /
 54.3 / 44.9 mV fall dip and 63.1 / 65.9 / 67.3 mV release at tt / ss_cold / ff_hot):
 1. The OTA's input pair at 8/8 um (64 um2 a side), its load at 2/24 um in moderate inversion
    (redrawn and extracted: DRC clean and LVS matched, 295.2 x 184.2 um), and the feedforward's
